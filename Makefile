@@ -1,0 +1,71 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+YOSYS ?= yosys
+BUILD := build
+
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+
+.DELETE_ON_ERROR:
+.PHONY: all rtl cosim sim test thresholds clean
+
+all: rtl cosim
+
+# STAGE FSM
+rtl: $(BUILD)/stage_fsm.spice
+
+# Output ports that alias another net (STAGES and EN3/EN4) get a buffer each,
+# because a SPICE subcircuit cannot join two of its ports without a device.
+FSM_SYNTH := read_liberty -lib $(LIBERTY); \
+	read_slang rtl/stage_fsm.sv; \
+	hierarchy -check -top stage_fsm; \
+	synth -top stage_fsm -flatten; \
+	dfflibmap -liberty $(LIBERTY); \
+	abc -liberty $(LIBERTY); \
+	opt_clean; \
+	hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	opt_clean -purge; \
+	insbuf -buf sg13g2_buf_1 A X; \
+	check -assert; \
+	tee -q -o $(BUILD)/stage_fsm_stat.txt stat -liberty $(LIBERTY); \
+	write_verilog -noattr $(BUILD)/stage_fsm.v; \
+	select -module stage_fsm; \
+	write_json -selected $(BUILD)/stage_fsm.json
+
+$(BUILD)/stage_fsm.v $(BUILD)/stage_fsm.json &: rtl/stage_fsm.sv | $(BUILD)
+	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/stage_fsm_yosys.log -p "$(FSM_SYNTH)"
+
+$(BUILD)/stage_fsm.spice: $(BUILD)/stage_fsm.json tools/netlist_to_spice.py
+	$(PYTHON) tools/netlist_to_spice.py $< --top stage_fsm --cells $(CELL_SPICE) -o $@
+
+# STATE LOGIC FOR D_COSIM
+# The whole-circuit bench runs the synthesised gates in Icarus. Yosys writes them flat with
+# the cells' Liberty functions, because Icarus cannot compile the kit's Verilog models.
+cosim: $(BUILD)/stage_fsm_cosim
+
+$(BUILD)/stage_fsm_flat.v: $(BUILD)/stage_fsm.v
+	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/stage_fsm_flat.log -p "read_liberty -ignore_miss_func $(LIBERTY); \
+		read_verilog $<; hierarchy -top stage_fsm; flatten; opt_clean; write_verilog -noattr $@"
+
+$(BUILD)/stage_fsm_cosim: benches/stage_fsm_cosim.v $(BUILD)/stage_fsm_flat.v
+	iverilog -o $@ $^
+
+$(BUILD):
+	mkdir -p $@
+
+# SIMULATION AND SIGN-OFF
+sim: all
+	signoff sim signoff/harvester.toml system --corner tt --at vstore=2.0
+
+test: all
+	$(PYTHON) -m pytest -q
+	signoff run signoff/harvester.toml
+
+# A fresh folder each time: the sweep keeps each point's result there, to resume after an interruption.
+thresholds:
+	rm -rf $(BUILD)/thresholds
+	$(PYTHON) -m tools.thresholds
+
+clean:
+	rm -rf $(BUILD)/stage_fsm* $(BUILD)/signoff

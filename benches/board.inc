@@ -1,0 +1,24 @@
+* BOARD PARTS
+* Ideal elements: these model the board around the macro, not the IP.
+
+* 868 MHz source behind 50 Ohm, available power prf_dbm
+.subckt rf_source PORT VSS params: prf_dbm=-10
+vsine EMF VSS sin(0 {sqrt(8*50*1e-3*pow(10, prf_dbm/10))} 868e6)
+rsource EMF PORT 50
+.ends rf_source
+
+* L-match from 50 Ohm up to the rectifier input. The inductor loss is its series
+* resistance at Q = 30, 868 MHz.
+.subckt lmatch PORT RF VSS
+lseries PORT COIL 72n
+rcoil COIL RF {2*3.14159265*868e6*72n/30}
+cshunt RF VSS 0.17p   ; with about 0.3 pF of rectifier input, resonates 72 nH
+.ends lmatch
+
+* MCU bias current, fed from VSTORE. With the macro's input blocked the current
+* returns to VSTORE through the diode, so IBIAS rises about 0.3 V above VSTORE.
+.subckt bias_source VSTORE IBIAS params: ibias=5n
+isource VSTORE IBIAS {ibias}
+dreturn IBIAS VSTORE dcompliance
+.model dcompliance d(is=1p n=1 rs=1k cjo=5f)
+.ends bias_source

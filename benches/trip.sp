@@ -1,0 +1,64 @@
+Comparator trip error on both thresholds
+
+.include ../spice/level_shift.spice
+.include ../spice/bias.spice
+.include ../spice/thr_mux.spice
+.include ../spice/comparator.spice
+.include board.inc
+.include thresholds.inc
+
+.param vth_lo={vth_lo_5n} vth_hi={vth_hi_5n}
+.param rmon=30meg cmon=0.5p   $ monitor output resistance (provisional) and hold capacitance
+
+* TIMING
+* VMON rises through each threshold at 10 mV/ms, where the comparator's delay adds about 1 mV.
+.param span=60m slope=10
+.param ramp={2*span/slope}
+.param t1=200u t2={t1+ramp+100u} t3={t2+300u} tstop={t3+ramp+50u}
+
+* SUPPLIES
+* VMAX is VSTORE, as in the six-stage setting.
+vdd VDD 0 {vdd}
+vstore VSTORE 0 {vstore}
+
+* BIAS
+xsource VSTORE IBIAS bias_source ibias=5n
+xbias IBIAS NB PDH PDHB VSTORE 0 bias
+
+* CONTROL
+vpd PD_DRIVE 0 0
+rpd PD_DRIVE PD 10k
+xlspd PD PDH PDHB VDD VSTORE 0 level_shift
+vthsel THSEL_DRIVE 0 pwl(0 0 {t2} 0 {t2+10n} {vdd})
+rthsel THSEL_DRIVE THSEL 10k
+xlssel THSEL SEL SELB VDD VSTORE 0 level_shift
+
+* THRESHOLDS
+vlo VTH_LO_DRIVE 0 {vth_lo}
+rlo VTH_LO_DRIVE VTH_LO 10k
+vhi VTH_HI_DRIVE 0 {vth_hi}
+rhi VTH_HI_DRIVE VTH_HI 10k
+xmux VTH_LO VTH_HI VTHS SEL SELB VSTORE 0 thr_mux
+
+* MONITOR VOLTAGE
+* Low threshold first. Then SEL switches and VMON steps to just below the high threshold.
+vmon VMON_DRIVE 0 pwl(0 {vth_lo-span} {t1} {vth_lo-span} {t1+ramp} {vth_lo+span} {t2} {vth_lo+span}
++ {t2+10u} {vth_hi-span} {t3} {vth_hi-span} {t3+ramp} {vth_hi+span})
+rmon VMON_DRIVE VMON {rmon}
+cmon VMON 0 {cmon}
+
+* COMPARATOR AND ITS LOAD
+xcmp VMON VTHS CS NB PDH PDHB VSTORE VDD 0 comparator
+xload CSB CS VDD 0 sg13g2_inv_1
+
+.tran 10u {tstop} 0 10u
+
+.control
+save v(vmon) v(cs) v(vth_lo) v(vth_hi) v(thsel) v(vdd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata trip_waves.txt v(vmon) v(cs) v(vth_lo) v(vth_hi) v(thsel) v(vdd)
+.endc
+
+.end

@@ -1,0 +1,48 @@
+* Whole-circuit surroundings shared by the system and hold benches: supplies, 500 nA bias, the
+* 500 nA threshold pair, a 2 MHz clock, reset, and the macro with its FSM in d_cosim. The bench
+* supplies the EMF node of the 50 Ohm RF source.
+
+.include ../spice/harvester_analog.spice
+.include fsm_cosim.inc
+.include board.inc
+.include thresholds.inc
+
+* RF PORT
+rsource EMF PORT 50
+xmatch PORT RF 0 lmatch
+
+* SUPPLIES AND BIAS
+vstore VSTORE 0 {vstore}
+vdd VDD 0 {vdd}
+xbias VSTORE IBIAS bias_source ibias=500n
+
+* THRESHOLDS
+vlo LO_DRIVE 0 {vth_lo_500n}
+rlo LO_DRIVE VTH_LO 10k
+vhi HI_DRIVE 0 {vth_hi_500n}
+rhi HI_DRIVE VTH_HI 10k
+
+* CLOCK, RESET, POWER-DOWN
+vclk CLK_DRIVE 0 pulse(0 {vdd} 0.25u 5n 5n 245n 500n)
+rclk CLK_DRIVE CLK 1k
+vrst RST_DRIVE 0 pwl(0 {vdd} 10n {vdd} 15n 0 100n 0 105n {vdd})
+rrst RST_DRIVE RST_N 1k
+vpd PD_DRIVE 0 0
+rpd PD_DRIVE PD 1k
+
+* MACRO
+xana RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 THSEL VMON CS harvester_analog
+xfsm CLK RST_N PD CS EN6 EN4 EN3 THSEL STAGES_1 STAGES_0 VDD 0 stage_fsm_cosim
+
+* PRESETS
+* Six-stage chain at equal steps, VMAX at VSTORE, hold node near its level at the first power.
+.ic v(xana.xcore.xchain.n1)={vstore/6}
+.ic v(xana.xcore.xchain.n2)={2*vstore/6}
+.ic v(xana.xcore.t3)={3*vstore/6}
+.ic v(xana.xcore.xchain.b3)={3*vstore/6}
+.ic v(xana.xcore.t4)={4*vstore/6}
+.ic v(xana.xcore.xchain.b5)={4*vstore/6}
+.ic v(xana.xcore.xchain.n5)={5*vstore/6}
+.ic v(xana.xcore.t6)={vstore}
+.ic v(xana.vmax)={vstore}
+.ic v(vmon)={vth_lo_500n-0.1}

@@ -1,0 +1,28 @@
+from tools import cpu_table
+
+
+def write_log(path, steps, seconds):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"Transient iterations = {3 * steps}\nTransient timepoints = {steps}\n"
+                    f"Transient analysis time = {seconds}\nTransient load time = 0.1\n")
+
+
+def test_costs_add_up_per_bench(tmp_path):
+    write_log(tmp_path / "sens/tt/run.log", 1000, 2.0)
+    write_log(tmp_path / "sens/fast_hot/run.log", 3000, 4.0)
+    write_log(tmp_path / "pce/tt/decide_S6.log", 500, 1.0)
+    (tmp_path / "pce/tt/command.log").write_text("no rusage here\n")
+    found = cpu_table.costs(tmp_path)
+    assert found["sens"] == (2, 4000, 6.0)
+    assert found["pce"] == (1, 500, 1.0)
+
+
+def test_missing_folder_fails(tmp_path, capsys):
+    assert cpu_table.main([str(tmp_path / "absent")]) == 1
+    assert "no folder" in capsys.readouterr().err
+
+
+def test_table_prints_cost_per_step(tmp_path, capsys):
+    write_log(tmp_path / "system/tt/run.log", 2000, 3.0)
+    assert cpu_table.main([str(tmp_path)]) == 0
+    assert "| system | 1 | 2000 | 3 | 1.50 |" in capsys.readouterr().out

@@ -1,0 +1,93 @@
+"""Decks around harvester_analog for the Python-driven runs (pce bench, threshold sweeps)."""
+
+import re
+import subprocess
+from pathlib import Path
+
+from tools import waves
+
+ROOT = Path(__file__).resolve().parent.parent
+PARENTS = ("spice/dickson6.spice", "spice/rect_core.spice", "spice/harvester_analog.spice")
+RF_HZ = 868e6
+
+# EN6, EN4, EN3, THSEL of each FSM state
+STATES = {"S6": (1, 0, 0, 0), "S4H": (0, 1, 0, 1), "S3": (0, 0, 1, 1), "S4L": (0, 1, 0, 0)}
+STAGES = {"S6": 6, "S4H": 4, "S4L": 4, "S3": 3}
+SETTLED_STATE = {6: "S6", 4: "S4L", 3: "S3"}
+
+
+class RunError(Exception):
+    """ngspice failed, or a run gave nothing to measure."""
+
+
+def parents():
+    """The levels above the leaf cells without their .include lines, for decks that take the leaves from a netlist."""
+    return "\n".join(re.sub(r"(?im)^\.include\s.*$", "", (ROOT / name).read_text()) for name in PARENTS)
+
+
+def presets(stages, vstore):
+    """DC estimates of the chain's nodes in a setting: equal steps over the active stages."""
+    if stages == 6:
+        levels = {node: step * vstore / 6 for node, step in
+                  {"n1": 1, "n2": 2, "t3": 3, "b3": 3, "t4": 4, "n5": 5, "t6": 6}.items()}
+    elif stages == 4:
+        levels = {"n1": vstore / 4, "n2": vstore / 2, "t3": 0.75 * vstore, "b3": 0.75 * vstore, "t4": vstore,
+                  "n5": vstore + 0.3, "t6": vstore + 0.6}
+    elif stages == 3:
+        levels = {"n1": vstore / 3, "n2": 2 * vstore / 3, "t3": vstore, "b3": 0.0, "t4": vstore / 3,
+                  "n5": 2 * vstore / 3, "t6": vstore}
+    else:
+        raise ValueError(f"no setting of {stages} stages")
+    levels["b5"] = levels["t4"] if stages != 4 else levels["t6"] - 2 * (levels["t6"] - levels["n5"])
+    below = {"xs1": 0.0, "xs2": levels["n1"], "xs3": levels["n2"], "xs4": levels["b3"], "xs5": levels["b5"], "xs6": levels["n5"]}
+    above = {"xs1": "n1", "xs2": "n2", "xs3": "t3", "xs4": "t4", "xs5": "n5", "xs6": "t6"}
+    # Taps are ports of dickson6, so they carry rect_core's names; VMAX is harvester_analog's.
+    found = {f"xdut.xcore.{node}" if node in ("t3", "t4", "t6") else f"xdut.xcore.xchain.{node}": volts
+             for node, volts in levels.items()}
+    for stage, low in below.items():
+        found[f"xdut.xcore.xchain.{stage}.mid"] = (low + levels[above[stage]]) / 2
+    found["xdut.vmax"] = max(vstore, levels["t6"])
+    return found
+
+
+def harvester_deck(models, cells, state, prf_dbm, vstore, vdd, ibias, lo, hi, stop_s, output, vmon_start,
+                   step_s=20e-12, extra_save=(), board=None):
+    """One transient of harvester_analog in a fixed state, with the board source and match, from preset nodes.
+
+    models and cells are lines that load the kit and the circuit; lo and hi are threshold voltages or
+    parameter expressions.
+    """
+    en6, en4, en3, thsel = STATES[state]
+    vectors = " ".join(("v(vstore)", "i(vstore)", "v(vdd)", "i(vdd)", "v(vmon)", "v(cs)", *extra_save))
+    lines = [f"* harvester_analog in {state}, {prf_dbm:g} dBm, bias {ibias}", *models, *cells,
+             f".include {board or ROOT / 'benches/board.inc'}",
+             f".param prf_dbm={prf_dbm} vstore={vstore} vdd={vdd}",
+             "xsource PORT 0 rf_source prf_dbm={prf_dbm}",
+             "xmatch PORT RF 0 lmatch",
+             "xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 THSEL VMON CS harvester_analog",
+             "vstore VSTORE 0 {vstore}",
+             "vdd VDD 0 {vdd}",
+             f"xbias VSTORE IBIAS bias_source ibias={ibias}",
+             f"vlo LO_DRIVE 0 {lo}", "rlo LO_DRIVE VTH_LO 10k",
+             f"vhi HI_DRIVE 0 {hi}", "rhi HI_DRIVE VTH_HI 10k"]
+    for name, level in (("en6", en6), ("en4", en4), ("en3", en3), ("thsel", thsel), ("pd", 0)):
+        lines += [f"v{name} {name.upper()}_DRIVE 0 {{{level}*vdd}}", f"r{name} {name.upper()}_DRIVE {name.upper()} 1k"]
+    start = presets(STAGES[state], vstore) | {"vmon": vmon_start}
+    lines += [".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in start.items()),
+              ".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
+              f"tran {step_s:g} {stop_s:g} 0 {step_s:g}", f"wrdata {output} {vectors}", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text, *names):
+    """Run a deck in folder with one ngspice thread; returns the columns of NAME.txt."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    bad = re.search(r"(?im)^\s*error\b.*$|^.*(timestep too small|simulation\(s\) aborted).*$", done.stdout + done.stderr)
+    if done.returncode != 0 or bad:
+        raise RunError(f"ngspice failed in {name}: {bad[0].strip() if bad else f'exit code {done.returncode}'}; see {log}")
+    return waves.read(folder / f"{name}.txt", *names)

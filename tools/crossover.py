@@ -1,0 +1,46 @@
+"""Crossovers of the PCE curves of two settings, and the monitor voltage at them."""
+
+import numpy as np
+
+
+class CrossoverError(Exception):
+    """The curves do not cross the way the question asks, or the input is not usable."""
+
+
+def _checked(prf_dbm, *curves):
+    prf = np.asarray(prf_dbm, dtype=float)
+    if prf.ndim != 1 or prf.size < 2 or np.any(np.diff(prf) <= 0):
+        raise CrossoverError("input powers must be a rising list of two or more values")
+    arrays = [np.asarray(curve, dtype=float) for curve in curves]
+    for curve in arrays:
+        if curve.shape != prf.shape:
+            raise CrossoverError(f"a curve has {curve.size} points for {prf.size} powers")
+        if not np.all(np.isfinite(curve)):
+            raise CrossoverError("a curve has a missing or non-finite point")
+    return prf, arrays
+
+
+def crossover_dbm(prf_dbm, incumbent, challenger):
+    """Lowest input power at which the challenger's PCE rises through the incumbent's, linearly interpolated.
+
+    The challenger must be behind at the lowest power, so a curve pair that starts crossed is an error
+    rather than a crossover at the edge of the sweep.
+    """
+    prf, (old, new) = _checked(prf_dbm, incumbent, challenger)
+    lead = new - old
+    if lead[0] >= 0:
+        raise CrossoverError(f"the challenger already leads at {prf[0]:g} dBm")
+    ahead = np.nonzero(lead >= 0)[0]
+    if ahead.size == 0:
+        raise CrossoverError(f"the challenger never catches up between {prf[0]:g} and {prf[-1]:g} dBm")
+    index = ahead[0]
+    fraction = -lead[index - 1] / (lead[index] - lead[index - 1])
+    return float(prf[index - 1] + fraction * (prf[index] - prf[index - 1]))
+
+
+def value_at(prf_dbm, curve, at_dbm):
+    """A curve read at one input power, linearly interpolated; outside the sweep is an error."""
+    prf, (values,) = _checked(prf_dbm, curve)
+    if not prf[0] <= at_dbm <= prf[-1]:
+        raise CrossoverError(f"{at_dbm:g} dBm is outside the sweep")
+    return float(np.interp(at_dbm, prf, values))

@@ -1,0 +1,58 @@
+"""Recorded monitor run at -6 dBm in six stages: settled VMON and output resistance at the 5 nA bias.
+
+Writes results/monitor_m6dbm.txt, which the wake and power benches cite.
+"""
+
+import argparse
+import datetime
+import math
+import sys
+from pathlib import Path
+
+from tools import analog, thresholds
+
+SIX_STAGE_BLEED = 1 / 7  # copies of NB in six stages, from spice/monitor.spice
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--prf-dbm", type=float, default=-6.0)
+    parser.add_argument("--vstore", type=float, default=2.0)
+    parser.add_argument("--folder", default="build/monitor_record")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    thresholds.spiceinit(folder)
+    try:
+        six, six_drift = thresholds.vmon(folder, args.vstore, 6, args.prf_dbm, "500n")
+        four, _ = thresholds.vmon(folder, args.vstore, 4, args.prf_dbm, "500n")
+        four_slow, _ = thresholds.vmon(folder, args.vstore, 4, args.prf_dbm, "50n")
+    except (analog.RunError, thresholds.waves.WaveError) as error:
+        print(f"monitor_record: {error}", file=sys.stderr)
+        return 1
+    decade = four_slow - four
+    level = six + 2 * decade
+    resistance = decade / math.log(10) / (5e-9 * SIX_STAGE_BLEED)
+    text = f"""Monitor voltage and output resistance at {args.prf_dbm:g} dBm, six stages, 5 nA bias
+Command: python3 -m tools.monitor_record (tt, 27 C, VSTORE {args.vstore:g} V), {datetime.date.today().isoformat()}
+Circuit: harvester_analog schematic with wire loads, board source and L-match
+
+| Quantity | Value |
+|---|---|
+| VMON, six stages, 500 nA bias | {six:.4f} V (drift {six_drift:.3g} mV/us at the end of the run) |
+| VMON step per decade of bleed, four stages, 500 to 50 nA | {decade:.4f} V |
+| VMON, six stages, 5 nA bias | {level:.4f} V |
+| Bleed in six stages at 5 nA | {5 * SIX_STAGE_BLEED:.3f} nA |
+| Output resistance at that bleed | {resistance / 1e6:.0f} MOhm |
+
+The hold node settles with tens of microseconds at 5 nA, so the 5 nA level is the 500 nA level plus
+two decade steps, as in make thresholds. The output resistance is the decade step over ln(10) times
+the bleed, the slope of VMON against bleed current in weak inversion.
+"""
+    (analog.ROOT / "results/monitor_m6dbm.txt").write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,217 @@
+"""Typical PCE sweeps of each setting, their crossovers, and VMON at the crossovers (make thresholds).
+
+Writes benches/thresholds.inc (generated), results/pce_sweep.csv, results/thresholds.csv and
+results/pce_curves.png. Exits non-zero if a crossover is missing or a VMON jump is not below the
+threshold spacing, after writing what it has.
+"""
+
+import argparse
+import concurrent.futures
+import csv
+import datetime
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tools import analog, crossover, pce, waves
+
+MODELS_TT = [f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/ngspice/models/{name}"
+             for name in ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ", "cornerCAP.lib cap_typ")]
+MODELS_TT += [f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+              ".option method=gear reltol=1e-4", ".temp 27"]
+CELLS = [f".include {analog.ROOT / 'spice/harvester_analog.spice'}"]
+VDD = 1.2
+SWEEP_S = 1.2e-6
+DECISION_S = 1.6e-6
+SETTINGS = (6, 4, 3)
+
+
+def spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {path}" for path in sorted(Path(pdk, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def cached(function):
+    """Keep each point's result beside its run, so an interrupted make thresholds picks up where it stopped."""
+    def wrapper(folder, *args):
+        name = function.__name__ + "_" + "_".join(f"{value:g}" if isinstance(value, float) else str(value) for value in args)
+        path = Path(folder) / (name.replace("-", "m") + ".json")
+        if path.is_file():
+            return tuple(json.loads(path.read_text()))
+        found = function(folder, *args)
+        path.write_text(json.dumps(list(found)))
+        return found
+    return wrapper
+
+
+@cached
+def sweep_point(folder, vstore, stages, prf_dbm):
+    """PCE at 5 nA in one setting."""
+    name = f"sweep_{vstore:g}_{stages}_{prf_dbm:g}".replace("-", "m")
+    text = analog.harvester_deck(MODELS_TT, CELLS, analog.SETTLED_STATE[stages], prf_dbm, vstore, VDD, "5n",
+                                 1.0, 1.5, SWEEP_S, f"{name}.txt", 0.6 * vstore)
+    columns = analog.run(folder, name, text, "v(vstore)", "i(vstore)", "v(vdd)", "i(vdd)")
+    found = pce.harvest(columns)
+    (folder / f"{name}.txt").unlink()
+    return pce.pce_pct(found.power_w, prf_dbm), found.drift_pct
+
+
+@cached
+def vmon(folder, vstore, stages, prf_dbm, ibias):
+    """Settled VMON of harvester_analog in a setting, and its drift over the run's last 0.4 us in mV/us.
+
+    Six stages bleed a seventh of a copy, so their hold node settles with about 1 us at 500 nA
+    and gets a longer run.
+    """
+    name = f"vmon_{vstore:g}_{stages}_{prf_dbm:.3f}_{ibias}".replace("-", "m")
+    stop = 4e-6 if stages == 6 or ibias != "500n" else DECISION_S
+    text = analog.harvester_deck(MODELS_TT, CELLS, analog.SETTLED_STATE[stages], prf_dbm, vstore, VDD, ibias,
+                                 1.0, 1.5, stop, f"{name}.txt", 0.58 * vstore)
+    columns = analog.run(folder, name, text, "v(vmon)")
+    time, level = columns["time"], columns["v(vmon)"]
+    end = time[-1]
+    last = waves.window_mean(time, level, end - 0.2e-6, end)
+    earlier = waves.window_mean(time, level, end - 0.6e-6, end - 0.4e-6)
+    (folder / f"{name}.txt").unlink()
+    return last, (last - earlier) / 0.4e-6 * 1e-3
+
+
+def parallel(jobs, function, arguments):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda args: function(*args), arguments))
+
+
+def fit_line(vstores, values):
+    """(offset, slope) of a value against VSTORE, or (value, 0) from a single VSTORE."""
+    if len(vstores) == 1:
+        return float(values[0]), 0.0
+    slope, offset = np.polyfit(vstores, values, 1)
+    return float(offset), float(slope)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--vstore", type=float, nargs="+", default=[1.6, 2.0, 2.4])
+    parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    parser.add_argument("--folder", default="build/thresholds")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    powers = np.arange(-22.0, 0.5, 1.0)
+    failures = []
+
+    # PCE SWEEPS
+    points = [(folder, vstore, stages, prf) for vstore in args.vstore for stages in SETTINGS for prf in powers]
+    swept = dict(zip([point[1:] for point in points], parallel(args.jobs, sweep_point, points)))
+    with open(analog.ROOT / "results/pce_sweep.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["vstore_v", "stages", "prf_dbm", "pce_pct", "drift_pct"])
+        for (vstore, stages, prf), (value, drift) in swept.items():
+            table.writerow([vstore, stages, prf, f"{value:.4f}", f"{drift:.3f}"])
+
+    # CROSSOVERS AND VMON THERE
+    rows = []
+    for vstore in args.vstore:
+        curve = {stages: [swept[(vstore, stages, prf)][0] for prf in powers] for stages in SETTINGS}
+        try:
+            low = crossover.crossover_dbm(powers, curve[6], curve[4])
+            high = crossover.crossover_dbm(powers, curve[4], curve[3])
+        except crossover.CrossoverError as error:
+            failures.append(f"VSTORE {vstore:g} V: {error}")
+            continue
+        rows.append({"vstore_v": vstore, "low_dbm": low, "high_dbm": high})
+    # The hold node settles with tens of microseconds at 5 nA, far beyond a run of the whole circuit.
+    # The monitor's diodes stay in weak inversion up to the 500 nA bias, so VMON falls by the same step
+    # for every decade of bleed: the 5 nA level is the 500 nA level plus twice the step from 500 to
+    # 50 nA, measured in four stages at the low crossover.
+    jobs = [(vstore, name, stages, row[f"{name}_dbm"]) for row in rows for vstore in [row["vstore_v"]]
+            for name in ("low", "high") for stages in SETTINGS]
+    fast = parallel(args.jobs, vmon, [(folder, vstore, stages, prf, "500n") for vstore, _, stages, prf in jobs])
+    slower = parallel(args.jobs, vmon, [(folder, row["vstore_v"], 4, row["low_dbm"], "50n") for row in rows])
+    for row, (level, drift) in zip(rows, slower):
+        row["vmon_low_4_50n"], row["drift_low_4_50n"] = level, drift
+    for (vstore, name, stages, _), (level, drift) in zip(jobs, fast):
+        row = next(row for row in rows if row["vstore_v"] == vstore)
+        row[f"vmon_{name}_{stages}_500n"], row[f"drift_{name}_{stages}_500n"] = level, drift
+    for row in rows:
+        row["decade_v"] = row["vmon_low_4_50n"] - row["vmon_low_4_500n"]
+        for name in ("low", "high"):
+            for stages in SETTINGS:
+                row[f"vmon_{name}_{stages}_5n"] = row[f"vmon_{name}_{stages}_500n"] + 2 * row["decade_v"]
+
+    # JUMP CHECK
+    # Thresholds are VMON in four stages at each crossover; six stages must not read above LO, nor three
+    # below HI, by more than the spacing, or the code skips a setting.
+    for row in rows:
+        for bias in ("5n", "500n"):
+            spacing = row[f"vmon_high_4_{bias}"] - row[f"vmon_low_4_{bias}"]
+            row[f"spacing_{bias}"] = spacing
+            row[f"jump_low_{bias}"] = row[f"vmon_low_4_{bias}"] - row[f"vmon_low_6_{bias}"]
+            row[f"jump_high_{bias}"] = row[f"vmon_high_3_{bias}"] - row[f"vmon_high_4_{bias}"]
+            for name in ("low", "high"):
+                if not abs(row[f"jump_{name}_{bias}"]) < spacing:
+                    failures.append(f"VSTORE {row['vstore_v']:g} V, {bias}: the {name} jump of {row[f'jump_{name}_{bias}']:.3f} V "
+                                    f"is not below the spacing of {spacing:.3f} V")
+
+    write_results(rows, powers, swept, args, failures)
+    for failure in failures:
+        print(f"thresholds: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def write_results(rows, powers, swept, args, failures):
+    stamp = datetime.date.today().isoformat()
+    command = "make thresholds (python3 -m tools.thresholds " + " ".join(f"--vstore {v:g}" for v in args.vstore) + ")"
+    if rows:
+        names = list(rows[0])
+        with open(analog.ROOT / "results/thresholds.csv", "w", newline="") as stream:
+            stream.write(f"# {command}, tt, {stamp}\n")
+            table = csv.DictWriter(stream, names)
+            table.writeheader()
+            for row in rows:
+                table.writerow({key: f"{value:.5g}" for key, value in row.items()})
+        vstores = [row["vstore_v"] for row in rows]
+        lines = [f"* Generated by tools/thresholds.py ({command}) on {stamp}. Do not edit.",
+                 "* Thresholds are VMON in four stages at the typical crossovers, linear in VSTORE."]
+        for bias in ("5n", "500n"):
+            for name, key in (("lo", "low"), ("hi", "high")):
+                offset, slope = fit_line(vstores, [row[f"vmon_{key}_4_{bias}"] for row in rows])
+                lines.append(f".param vth_{name}_{bias}={{{offset:.4f}+{slope:.4f}*vstore}}")
+        for name, values in (("prf_low_dbm", [row["low_dbm"] for row in rows]),
+                             ("prf_high_dbm", [row["high_dbm"] for row in rows]),
+                             ("prf_mid_500n_dbm", [(row["low_dbm"] + row["high_dbm"]) / 2 for row in rows])):
+            offset, slope = fit_line(vstores, values)
+            lines.append(f".param {name}={{{offset:.3f}+{slope:.3f}*vstore}}")
+        for failure in failures:
+            lines.append(f"* failed: {failure}")
+        (analog.ROOT / "benches/thresholds.inc").write_text("\n".join(lines) + "\n")
+    plot(powers, swept, args.vstore)
+
+
+def plot(powers, swept, vstores):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(vstores), figsize=(4 * len(vstores), 3.2), sharey=True, squeeze=False)
+    for axis, vstore in zip(axes[0], vstores):
+        for stages in SETTINGS:
+            axis.plot(powers, [swept[(vstore, stages, prf)][0] for prf in powers], marker=".", label=f"{stages} stages")
+        axis.set_title(f"VSTORE {vstore:g} V, tt, schematic")
+        axis.set_xlabel("available power (dBm)")
+        axis.grid(alpha=0.3)
+    axes[0][0].set_ylabel("PCE (%)")
+    axes[0][0].legend()
+    figure.tight_layout()
+    figure.savefig(analog.ROOT / "results/pce_curves.png", dpi=90)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
