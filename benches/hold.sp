@@ -14,6 +14,9 @@ bemf EMF 0 v={emf_hold}*sin(2*3.14159265*868e6*time)
 .tran 50p 6.3u 0 50p
 
 .control
+* With d_cosim's A devices ngspice lowers trtol from 7 to 1 for the whole circuit, which doubles
+* the run for no gain here: the digital side has no truncation error, and the PCE benches use 7.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(stages_1) v(stages_0) v(vdd) v(clk) v(rst_n) v(vmon) v(cs)

@@ -26,3 +26,13 @@ def test_table_prints_cost_per_step(tmp_path, capsys):
     write_log(tmp_path / "system/tt/run.log", 2000, 3.0)
     assert cpu_table.main([str(tmp_path)]) == 0
     assert "| system | 1 | 2000 | 3 | 1.50 |" in capsys.readouterr().out
+
+
+def test_bench_without_rusage_fails(tmp_path, capsys):
+    write_log(tmp_path / "system/tt/run.log", 2000, 3.0)
+    (tmp_path / "clamp/tt").mkdir(parents=True)
+    (tmp_path / "clamp/tt/run.log").write_text("t6_max_v = 2.6\n")
+    assert cpu_table.main([str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "| clamp | 0 | 0 | 0 | no rusage |" in captured.out
+    assert "no rusage lines for clamp" in captured.err

@@ -15,20 +15,37 @@ def test_crossover_of_two_lines():
 def test_order_of_the_curves_matters():
     six = 30 - 0.5 * (PRF + 22)
     four = 20 + 1.0 * (PRF + 22)
-    with pytest.raises(CrossoverError, match="already leads"):
+    with pytest.raises(CrossoverError, match="behind again"):
         crossover_dbm(PRF, four, six)
 
 
-def test_first_crossing_is_taken():
-    incumbent = np.zeros_like(PRF)
-    challenger = np.where(PRF < -10, -1.0, 1.0)
-    challenger[PRF > -5] = -1.0
+def test_a_lead_that_does_not_hold_to_the_top_fails():
+    incumbent = np.ones_like(PRF)
+    challenger = np.where(PRF < -10, 0.0, 2.0)
+    challenger[PRF > -5] = 0.0
+    with pytest.raises(CrossoverError, match="behind again at 0 dBm"):
+        crossover_dbm(PRF, incumbent, challenger)
+
+
+def test_the_crossing_that_holds_is_taken():
+    incumbent = np.ones_like(PRF)
+    challenger = np.where(PRF < -10, 0.0, 2.0)
+    challenger[PRF == -20] = 1.5  # a lead low in the sweep that does not hold
     assert crossover_dbm(PRF, incumbent, challenger) == pytest.approx(-10.5)
+
+
+def test_lead_at_the_bottom_of_the_first_sweep():
+    # Six and four stages at VSTORE 2.4 V from -19 to -10 dBm (results/pce_sweep.csv of the first
+    # make thresholds): four leads by 0.07 points at -18 dBm, where neither harvests 0.5 %.
+    prf = np.arange(-19.0, -9.0)
+    six = np.array([-0.20, 0.34, 1.83, 5.34, 10.30, 15.12, 19.01, 21.77, 23.52, 24.41])
+    four = np.array([-0.05, 0.41, 0.74, 1.16, 2.98, 7.89, 14.31, 20.13, 24.62, 27.71])
+    assert crossover_dbm(prf, six, four) == pytest.approx(-12 + 1.64 / (1.64 + 1.10))
 
 
 def test_no_crossover_fails():
     with pytest.raises(CrossoverError, match="never catches up"):
-        crossover_dbm(PRF, np.ones_like(PRF), np.zeros_like(PRF))
+        crossover_dbm(PRF, np.full_like(PRF, 2.0), np.ones_like(PRF))
 
 
 @pytest.mark.parametrize("curve, words", [
@@ -50,3 +67,14 @@ def test_value_at_interpolates_and_refuses_outside():
     assert value_at(PRF, vmon, -11.5) == pytest.approx(1.525)
     with pytest.raises(CrossoverError, match="outside"):
         value_at(PRF, vmon, 3.0)
+
+
+def test_powers_below_harvesting_are_passed_over():
+    six = np.where(PRF < -19, -0.8, 30 - 0.5 * (PRF + 22))
+    four = np.where(PRF < -19, -0.7, 20 + 1.0 * (PRF + 22))  # leads by 0.1 point while both only draw
+    assert crossover_dbm(PRF, six, four) == pytest.approx(-22 + 10 / 1.5)
+
+
+def test_nothing_harvests_fails():
+    with pytest.raises(CrossoverError, match="neither setting harvests"):
+        crossover_dbm(PRF, np.full_like(PRF, -1.0), np.full_like(PRF, -0.5))

@@ -1,5 +1,6 @@
 """Decks around harvester_analog for the Python-driven runs (pce bench, threshold sweeps)."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -9,6 +10,7 @@ from tools import waves
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ("spice/dickson6.spice", "spice/rect_core.spice", "spice/harvester_analog.spice")
 RF_HZ = 868e6
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 # EN6, EN4, EN3, THSEL of each FSM state
 STATES = {"S6": (1, 0, 0, 0), "S4H": (0, 1, 0, 1), "S3": (0, 0, 1, 1), "S4L": (0, 1, 0, 0)}
@@ -31,14 +33,16 @@ def presets(stages, vstore):
         levels = {node: step * vstore / 6 for node, step in
                   {"n1": 1, "n2": 2, "t3": 3, "b3": 3, "t4": 4, "n5": 5, "t6": 6}.items()}
     elif stages == 4:
+        # The idle pair starts with no step across it: preset above VSTORE, its charge would leave
+        # through the clamp and read as harvested power for microseconds.
         levels = {"n1": vstore / 4, "n2": vstore / 2, "t3": 0.75 * vstore, "b3": 0.75 * vstore, "t4": vstore,
-                  "n5": vstore + 0.3, "t6": vstore + 0.6}
+                  "n5": vstore, "t6": vstore}
     elif stages == 3:
         levels = {"n1": vstore / 3, "n2": 2 * vstore / 3, "t3": vstore, "b3": 0.0, "t4": vstore / 3,
                   "n5": 2 * vstore / 3, "t6": vstore}
     else:
         raise ValueError(f"no setting of {stages} stages")
-    levels["b5"] = levels["t4"] if stages != 4 else levels["t6"] - 2 * (levels["t6"] - levels["n5"])
+    levels["b5"] = levels["t4"]
     below = {"xs1": 0.0, "xs2": levels["n1"], "xs3": levels["n2"], "xs4": levels["b3"], "xs5": levels["b5"], "xs6": levels["n5"]}
     above = {"xs1": "n1", "xs2": "n2", "xs3": "t3", "xs4": "t4", "xs5": "n5", "xs6": "t6"}
     # Taps are ports of dickson6, so they carry rect_core's names; VMAX is harvester_analog's.

@@ -32,11 +32,16 @@ def main(argv=None):
     if not Path(args.spec_folder).is_dir():
         print(f"cpu_table: no folder {args.spec_folder}", file=sys.stderr)
         return 1
+    found = costs(args.spec_folder)
     print("| Bench | ngspice runs | Time steps | CPU s | ms per step |")
     print("|---|---|---|---|---|")
-    for bench, (runs, steps, seconds) in costs(args.spec_folder).items():
+    for bench, (runs, steps, seconds) in found.items():
         per_step = f"{1e3 * seconds / steps:.2f}" if steps else "no rusage"
         print(f"| {bench} | {runs} | {steps} | {seconds:.0f} | {per_step} |")
+    missing = [bench for bench, (_, steps, _) in found.items() if not steps]
+    if not found or missing:
+        print(f"cpu_table: no rusage lines for {', '.join(missing) or 'any bench'}", file=sys.stderr)
+        return 1
     return 0
 
 

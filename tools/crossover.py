@@ -21,19 +21,26 @@ def _checked(prf_dbm, *curves):
 
 
 def crossover_dbm(prf_dbm, incumbent, challenger):
-    """Lowest input power at which the challenger's PCE rises through the incumbent's, linearly interpolated.
+    """Input power above which the challenger's PCE leads the incumbent's to the top of the sweep,
+    linearly interpolated between the last power where it is behind and the next.
 
-    The challenger must be behind at the lowest power, so a curve pair that starts crossed is an error
-    rather than a crossover at the edge of the sweep.
+    The lead must hold from the crossover up: at the bottom of the sweep both settings only draw
+    the macro's own current or harvest a fraction of a percent, and a lead there (0.07 points at
+    -18 dBm and VSTORE 2.4 V in the first sweep) is passed over. A challenger that is behind at the
+    top of the sweep, or ahead everywhere, is an error rather than a crossover at an edge.
     """
     prf, (old, new) = _checked(prf_dbm, incumbent, challenger)
+    if np.max(np.maximum(old, new)) <= 0:
+        raise CrossoverError("neither setting harvests anywhere in the sweep")
     lead = new - old
-    if lead[0] >= 0:
-        raise CrossoverError(f"the challenger already leads at {prf[0]:g} dBm")
-    ahead = np.nonzero(lead >= 0)[0]
-    if ahead.size == 0:
+    if np.all(lead < 0):
         raise CrossoverError(f"the challenger never catches up between {prf[0]:g} and {prf[-1]:g} dBm")
-    index = ahead[0]
+    if lead[-1] < 0:
+        raise CrossoverError(f"the challenger is behind again at {prf[-1]:g} dBm, the top of the sweep")
+    behind = np.nonzero(lead < 0)[0]
+    if behind.size == 0:
+        raise CrossoverError(f"the challenger leads at every power from {prf[0]:g} dBm")
+    index = behind[-1] + 1
     fraction = -lead[index - 1] / (lead[index] - lead[index - 1])
     return float(prf[index - 1] + fraction * (prf[index] - prf[index - 1]))
 

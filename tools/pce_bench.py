@@ -26,7 +26,9 @@ class Bench:
     def __init__(self, settings):
         self.prf_dbm, self.vstore, self.vdd = (float(settings[name]) for name in ("prf_dbm", "vstore", "vdd"))
         self.folder = Path(settings["dir"])
-        self.models = [f".include {settings['header']}", f".include {settings['netlist']}", analog.parents(),
+        # The netlist holds the listed cells; the kit's OR gate of the top level comes from its library.
+        self.models = [f".include {settings['header']}", f".include {settings['netlist']}", f".include {analog.STDCELL}",
+                       analog.parents(),
                        f".include {analog.ROOT / 'benches/thresholds.inc'}"]
         self.decisions = {}
 
