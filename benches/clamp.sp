@@ -58,5 +58,6 @@ end
 let drift_mv = 1000*(t6_peak - t6_early)
 echo "T6 peak moved $&drift_mv mV over the last two windows"
 echo "t6_max_v = $&t6_max_v"
+rusage all
 .endc
 .end

@@ -103,5 +103,6 @@ echo "Output currents moved $&split_moved % (split) and $&tapped_moved % (tapped
 echo "pce_split_pct = $&pce_split_pct"
 echo "pce_tapped_pct = $&pce_tapped_pct"
 echo "loss_pts = $&loss_pts"
+rusage all
 .endc
 .end

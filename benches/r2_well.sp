@@ -72,5 +72,6 @@ echo "Output currents moved $&gd_moved % (gate and drain) and $&src_moved % (sou
 echo "pce_gate_drain_pct = $&pce_gate_drain_pct"
 echo "pce_source_pct = $&pce_source_pct"
 echo "loss_pts = $&loss_pts"
+rusage all
 .endc
 .end

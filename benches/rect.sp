@@ -53,16 +53,16 @@ xbias ibias nb pdh pdhb vstore 0 bias
 xibias vstore ibias bias_source ibias=5n
 
 * PRESETS
-* Six stages step VSTORE/6 and four VSTORE/4, with the idle pair of four stages 0.75 V
-* above VSTORE at T6. Three stages are two chains of VSTORE/3 steps from 0 V and from B3.
+* Six stages step VSTORE/6 and four VSTORE/4, with the idle pair of four stages at VSTORE
+* with no step across it. Three stages are two chains of VSTORE/3 steps from 0 V and from B3.
 .param nstages = {setting == 4 ? 4 : 6}
 .param v1 = {setting == 3 ? vstore/3 : vstore/nstages}
 .param v2 = {setting == 3 ? 2*vstore/3 : 2*vstore/nstages}
 .param v3 = {setting == 3 ? vstore : 3*vstore/nstages}
 .param b3 = {setting == 3 ? 0 : v3}
 .param v4 = {setting == 3 ? vstore/3 : 4*vstore/nstages}
-.param v5 = {setting == 3 ? 2*vstore/3 : setting == 4 ? vstore+0.38 : 5*vstore/6}
-.param v6 = {setting == 4 ? vstore+0.75 : vstore}
+.param v5 = {setting == 3 ? 2*vstore/3 : setting == 4 ? vstore : 5*vstore/6}
+.param v6 = {vstore}
 .ic v(xchain.n1)={v1} v(xchain.n2)={v2} v(t3)={v3} v(xchain.b3)={b3} v(t4)={v4}
 + v(xchain.n5)={v5} v(t6)={v6} v(vmax)={v6} v(xclamp.mid)={(vstore+v6)/2}
 + v(xchain.xs1.mid)={v1/2} v(xchain.xs2.mid)={(v1+v2)/2} v(xchain.xs3.mid)={(v2+v3)/2}
@@ -84,5 +84,6 @@ let t3_moved_na = 1e9*(t3_late - t3_early)
 echo "T3 switch current moved $&t3_moved_na nA over the last two windows"
 echo "i_t3_ua = $&i_t3_ua"
 echo "i_clamp_ua = $&i_clamp_ua"
+rusage all
 .endc
 .end

@@ -73,5 +73,6 @@ if short_tied > worst
 end
 let worst_mv = 1000*worst
 echo "vmax_short_mv = $&worst_mv"
+rusage all
 .endc
 .end
