@@ -1,52 +1,85 @@
 .subckt comparator INP INN CS NB PDH PDHB VSTORE VDD VSS
 
 * INPUT FOLLOWERS
-* INP above VSTORE only pulls VB up to VF, which still reads as above.
-xfollown VA INN VF VSS sg13_hv_nmos w=40u l=0.5u ng=8    $ 20 um2 for matching, W/L 80 for headroom at low thresholds
-xfollowp VB INP VF VSS sg13_hv_nmos w=40u l=0.5u ng=8    $ as xfollown
+* Gates only, so neither VMON nor the threshold carries DC current. Each sink takes four times the
+* common-gate current, so a follower's current, and its Vgs, moves little when xgateb takes more.
+xfollowp VA INP VSTORE VSS sg13_hv_nmos w=40u l=0.5u ng=8   $ W/L 80 keeps Vgs low for a 0.75 V threshold, 20 um2 for matching
+xfollown VB INN VSTORE VSS sg13_hv_nmos w=40u l=0.5u ng=8   $ as xfollowp
+xsinka VA NB VSS VSS sg13_hv_nmos w=2u l=4u                 $ one NB unit, four times the common-gate current
+xsinkb VB NB VSS VSS sg13_hv_nmos w=2u l=4u                 $ as xsinka
 
 * COMMON-GATE PAIR
-* Each pMOS has its own well on its source. With the wells on VSTORE the lowest usable threshold rises by over 0.3 V.
-xgatel CG CG VA VA sg13_hv_pmos w=20u l=1u ng=4          $ 20 um2 for matching, L = 1 um halves the DIBL offset of 0.5 um
-xgater CMP CG VB VB sg13_hv_pmos w=20u l=1u ng=4         $ as xgatel
-xsinkl CG NB SL VSS sg13_hv_nmos w=4u l=4u ng=2          $ with xsinkl2 four NB units, one bias current and 32 um2 for matching
-xsinkl2 SL NB VSS VSS sg13_hv_nmos w=4u l=4u ng=2        $ as xsinkl
-xsinkr CMP NB SR VSS sg13_hv_nmos w=4u l=4u ng=2         $ as xsinkl
-xsinkr2 SR NB VSS VSS sg13_hv_nmos w=4u l=4u ng=2        $ as xsinkl
+* The right branch current is mirrored to Y and compared there with a copy of the left branch current.
+* INP above VSTORE pulls VA and CG up to VSTORE, which turns xgateb fully on and still reads as above.
+xgatea CG CG VA VSS sg13_hv_nmos w=6u l=2u ng=2             $ W/L 3 for headroom at the top of the range, L = 2 um against DIBL
+xgateb CM CG VB VSS sg13_hv_nmos w=6u l=2u ng=2             $ as xgatea
+xloada CG PBIAS VSTORE VSTORE sg13_hv_pmos w=2u l=4u        $ half of xpdiode, a quarter unit
+xloadb CM CM VSTORE VSTORE sg13_hv_pmos w=4u l=1u           $ W/L 4 leaves xgateb in saturation at 500 nA, small so CM settles fast
+
+* LOAD BIAS
+xpfeed PBIAS NB PF VSS sg13_hv_nmos w=2u l=4u               $ with xpfeed2 half a unit
+xpfeed2 PF NB VSS VSS sg13_hv_nmos w=2u l=4u                $ as xpfeed
+xpdiode PBIAS PBIAS VSTORE VSTORE sg13_hv_pmos w=4u l=4u ng=2   $ two xloada in parallel
+
+* CURRENT COMPARISON
+* The clamp returns to X rather than VSS. It stays off until X has fallen, so it takes nothing
+* from the comparison, and then holds Y one Vgs above X. With INP well above INN this branch
+* carries nearly a whole sink current from VSTORE.
+xmirror Y CM VSTORE VSTORE sg13_hv_pmos w=4u l=1u           $ same as xloadb
+xref Y NB R1 VSS sg13_hv_nmos w=2u l=4u                     $ with xref2 to xref4 a quarter unit, equal to the xloada current
+xref2 R1 NB R2 VSS sg13_hv_nmos w=2u l=4u                   $ as xref
+xref3 R2 NB R3 VSS sg13_hv_nmos w=2u l=4u                   $ as xref
+xref4 R3 NB VSS VSS sg13_hv_nmos w=2u l=4u                  $ as xref
+xclampy Y Y X VSS sg13_hv_nmos w=0.3u l=1u                  $ small, carries only the surplus of xmirror
+
+* HYSTERESIS
+* With CS high an eighth more of the right branch current reaches Y. Without it X and the stages after
+* it linger mid-rail while VMON creeps through the threshold, and the FSM's input cell then draws
+* crowbar current for microseconds at each decision.
+xfbmirror YF CM VSTORE VSTORE sg13_hv_pmos w=0.5u l=1u      $ an eighth of xmirror
+xfbswitch Y CS YF VSS sg13_hv_nmos w=0.5u l=0.5u            $ hv, YF rises to VSTORE while it is off
 
 * OUTPUT STAGE
-* CMP rises only to VB, about 0.45 V at the lowest threshold, so a wide nMOS against a weak pull-up sets X.
-xpbias PB NB VSS VSS sg13_hv_nmos w=2u l=4u              $ one NB unit
-xpdiode PB PB VDD VDD sg13_lv_pmos w=1u l=1u             $ reference for the VDD-side pull-ups
-xpullup X PB VDD VDD sg13_lv_pmos w=1u l=2u              $ about 0.6 of the bias
-xdetect X CMP VSS VSS sg13_hv_nmos w=10u l=0.5u          $ W/L 20, so X switches with CMP near 0.38 V
+* The pull-up and the buffer are starved from PB, so X resting mid-rail draws about 1.5 PB currents.
+xpbias PB NB PBS VSS sg13_hv_nmos w=2u l=4u                 $ with xpbias2 half a unit
+xpbias2 PBS NB VSS VSS sg13_hv_nmos w=2u l=4u               $ as xpbias
+xpbdiode PB PB VDD VDD sg13_lv_pmos w=1u l=1u               $ reference for the VDD-side pull-ups
+xpullup X PB VDD VDD sg13_lv_pmos w=1u l=2u                 $ about half of the PB current
+xpulldown X Y VSS VSS sg13_hv_nmos w=1u l=0.5u              $ W/L 2, wins against xpullup once Y passes about 0.4 V
+xtopstarve S1 PB VDD VDD sg13_lv_pmos w=1u l=1u             $ one PB current
+xbufp CSI X S1 VDD sg13_lv_pmos w=0.5u l=0.13u              $ minimum, xtopstarve sets the current
+xbufn CSI X VSS VSS sg13_lv_nmos w=0.5u l=0.13u             $ minimum
 
-* OUTPUT BUFFER
-* Starved both ways, so X resting mid-rail draws no more than one bias current.
-xtopstarve S1 PB VDD VDD sg13_lv_pmos w=1u l=1u          $ one bias current
-xbufp CS X S1 VDD sg13_lv_pmos w=0.5u l=0.13u            $ minimum, the starving devices set the current
-xbufn CS X S2 VSS sg13_lv_nmos w=0.5u l=0.13u            $ as xbufp
-xbotstarve S2 NB VSS VSS sg13_hv_nmos w=2u l=4u          $ one NB unit
+* EDGE SHAPING
+* CSI moves at the starved current, about a microsecond through mid-rail, which would cost a few pJ of
+* crowbar in the FSM's input cell at every decision. A long-channel inverter limits that current to
+* a few hundred nA and hands a sharp edge to the output inverter.
+xshapep CSB CSI VDD VDD sg13_lv_pmos w=0.3u l=6u            $ about 0.2 uA at mid-rail
+xshapen CSB CSI VSS VSS sg13_lv_nmos w=0.3u l=6u            $ as xshapep
+xkeep CSI CSB VDD VDD sg13_lv_pmos w=0.3u l=4u             $ finishes the starved rise of CSI, weak enough for xbufn to overcome
+xoutp CS CSB VDD VDD sg13_lv_pmos w=0.5u l=0.13u            $ minimum, drives the FSM input
+xoutn CS CSB VSS VSS sg13_lv_nmos w=0.5u l=0.13u            $ minimum
 
 * POWER-DOWN
-* The bias cell holds NB at VSS, which turns the sinks off. The followers are cut from VSTORE too, because
-* a high INP would otherwise still find a path through xgater to the grounded CMP node.
-xoffsupply VF PDH VSTORE VSTORE sg13_hv_pmos w=2u l=0.5u  $ a few mV drop at the 500 nA bias
-xoffcmp CMP PDH VSS VSS sg13_hv_nmos w=0.5u l=0.5u        $ only holds a node
-xoffx X PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.5u           $ only holds a node, hv because PDHB swings to VMAX
-xoffcs CS PDH VSS VSS sg13_hv_nmos w=0.5u l=0.5u          $ only holds a node
+* The bias cell holds NB at VSS, which turns every sink off. X is held high, so xbufn holds CSI low
+* and CS follows it low.
+xoffpbias PBIAS PDHB VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.5u   $ only holds a node
+xoffy Y PDH VSS VSS sg13_hv_nmos w=0.5u l=0.5u              $ only holds a node
+xoffx X PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.5u             $ only holds a node, hv because PDHB swings to VMAX
 
 * WIRE LOADS
-* The wells of xgatel and xgater are about 57 um2 with 30 um of edge each.
-cwell_va VA VSS 18f
-cwell_vb VB VSS 18f
+* Routing, a few fF per node. Every n-well sits on VSTORE or VDD, so no well load is drawn.
 cwire_va VA VSS 2f
 cwire_vb VB VSS 2f
-cwire_vf VF VSS 2f
 cwire_cg CG VSS 2f
-cwire_cmp CMP VSS 2f
+cwire_cm CM VSS 2f
+cwire_pbias PBIAS VSS 3f
+cwire_y Y VSS 1f
 cwire_pb PB VSS 2f
 cwire_x X VSS 2f
+cwire_csi CSI VSS 2f
+cwire_yf YF VSS 1f
+cwire_csb CSB VSS 2f
 cwire_cs CS VSS 3f
 
 .ends comparator
