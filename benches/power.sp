@@ -10,8 +10,8 @@ Active and power-down draw of the macro from both rails, no RF
 .option trtol=1 maxord=1
 
 .param tclk={1/32.768k} tpd=300u tstop=445u
-* Monitor output resistance near 5 nA, from the recorded monitor run at -6 dBm
-.param rmon=23.4meg
+* Monitor output resistance at the four-stage bleed, from results/monitor_m6dbm.txt
+.param rmon=24meg
 
 * RF PORT, IDLE
 rsource PORT 0 50
@@ -61,7 +61,12 @@ xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI CLK PD RST_N VMON STAGES_1 STAGES_0 har
 
 .control
 run
+set wr_singlescale
+set wr_vecnames
+wrdata power.txt i(vstore) i(vdd) v(stages_1) v(stages_0) v(xdut.thsel) v(xdut.cs) v(vmon)
 rusage all
+* Batch ngspice runs the .tran a second time for the .meas lines unless the control section quits.
+quit
 .endc
 
 .end

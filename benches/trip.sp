@@ -8,10 +8,10 @@ Comparator trip error on both thresholds
 .include thresholds.inc
 
 .param vth_lo={vth_lo_5n} vth_hi={vth_hi_5n}
-.param rmon=30meg cmon=0.5p   $ monitor output resistance (provisional) and hold capacitance
+.param rmon=24meg cmon=0.5p   $ monitor output resistance at the four-stage bleed (results/monitor_m6dbm.txt) and hold capacitance
 
 * TIMING
-* VMON rises through each threshold at 10 mV/ms, where the comparator's delay adds about 1 mV.
+* VMON rises through each threshold at 10 mV/ms, where the comparator's 5 us delay adds 0.05 mV.
 .param span=60m slope=10
 .param ramp={2*span/slope}
 .param t1=200u t2={t1+ramp+100u} t3={t2+300u} tstop={t3+ramp+50u}
@@ -59,6 +59,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata trip_waves.txt v(vmon) v(cs) v(vth_lo) v(vth_hi) v(thsel) v(vdd)
+rusage all
 .endc
 
 .end

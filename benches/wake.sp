@@ -5,10 +5,11 @@ Comparator wake-up from power-down
 .include ../spice/thr_mux.spice
 .include ../spice/comparator.spice
 .include board.inc
+.include thresholds.inc
 
-* Provisional monitor voltage and output resistance at -6 dBm, and low threshold,
-* until the recorded monitor run's values are in.
-.param vmon_settled=1.6 rmon=29meg cmon=0.5p vth_lo=1.0 vth_hi=1.6
+* Settled monitor at -6 dBm in six stages (5 nA bias): 2.186 V behind 192 MOhm, from the recorded
+* run in results/monitor_m6dbm.txt. After PD falls the FSM is in S6, so the low threshold is selected.
+.param vmon_settled=2.186 rmon=192meg cmon=0.5p vth_lo={vth_lo_5n} vth_hi={vth_hi_5n}
 .param tfall=20u tstop=200u
 
 * SUPPLIES
@@ -60,6 +61,7 @@ else
   let t_us = (cs_settle - pd_fall) * 1e6
   echo "t_us = $&t_us"
 end
+rusage all
 .endc
 
 .end
