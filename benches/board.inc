@@ -20,5 +20,6 @@ cshunt RF VSS 0.17p   ; with about 0.3 pF of rectifier input, resonates 72 nH
 .subckt bias_source VSTORE IBIAS params: ibias=5n
 isource VSTORE IBIAS {ibias}
 dreturn IBIAS VSTORE dcompliance
-.model dcompliance d(is=1p n=1 rs=1k cjo=5f)
+* No series resistance: its internal node, with 5 fF, would have a 5 ps time constant.
+.model dcompliance d(is=1p n=1 cjo=5f)
 .ends bias_source

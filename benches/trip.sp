@@ -8,7 +8,7 @@ Comparator trip error on both thresholds
 .include thresholds.inc
 
 .param vth_lo={vth_lo_5n} vth_hi={vth_hi_5n}
-.param rmon=24meg cmon=0.5p   $ monitor output resistance at the four-stage bleed (results/monitor_m6dbm.txt) and hold capacitance
+.param rmon=25meg cmon=0.1p   $ monitor output resistance at the four-stage bleed (results/monitor_m6dbm.txt) and hold capacitance
 
 * TIMING
 * VMON rises through each threshold at 10 mV/ms, where the comparator's 5 us delay adds 0.05 mV.
@@ -51,6 +51,10 @@ cmon VMON 0 {cmon}
 xcmp VMON VTHS CS NB PDH PDHB VSTORE VDD 0 comparator
 xload CSB CS VDD 0 sg13g2_inv_1
 
+* The comparator's nodes hold about a femtocoulomb and its branches carry about a nanoampere, below
+* ngspice's default tolerances of 10 fC and 1 pA, which left them unchecked: at a flip the step ran
+* on and then failed (time step too small) in 1 to 7 of 30 samples.
+.option chgtol=1e-16 abstol=1e-15
 .tran 10u {tstop} 0 10u
 
 .control

@@ -1,18 +1,21 @@
 .subckt comparator INP INN CS NB PDH PDHB VSTORE VDD VSS
 
 * INPUT FOLLOWERS
-* Gates only, so neither VMON nor the threshold carries DC current. Each sink takes four times the
-* common-gate current, so a follower's current, and its Vgs, moves little when xgateb takes more.
-xfollowp VA INP VSTORE VSS sg13_hv_nmos w=40u l=0.5u ng=8   $ W/L 80 keeps Vgs low for a 0.75 V threshold, 20 um2 for matching
-xfollown VB INN VSTORE VSS sg13_hv_nmos w=40u l=0.5u ng=8   $ as xfollowp
+* Gates only, so neither VMON nor the threshold carries DC current. The 5 nA thresholds lie up to VSTORE
+* and the 500 nA ones down to about 0.9 V, so the input range runs from 0.6 V to VSTORE at both biases
+* (tt, trip within 5 mV in a DC sweep): the followers drop a large Vgs and the common-gate pair a small
+* one. Each sink takes four times the common-gate current, so a follower's current, and its Vgs, moves
+* little when xgateb takes more.
+xfollowp VA INP VSTORE VSS sg13_hv_nmos w=10u l=2u ng=2     $ W/L 5: a large Vgs keeps CG below VSTORE up to INP = VSTORE, 20 um2 for matching
+xfollown VB INN VSTORE VSS sg13_hv_nmos w=10u l=2u ng=2     $ as xfollowp
 xsinka VA NB VSS VSS sg13_hv_nmos w=2u l=4u                 $ one NB unit, four times the common-gate current
 xsinkb VB NB VSS VSS sg13_hv_nmos w=2u l=4u                 $ as xsinka
 
 * COMMON-GATE PAIR
 * The right branch current is mirrored to Y and compared there with a copy of the left branch current.
 * INP above VSTORE pulls VA and CG up to VSTORE, which turns xgateb fully on and still reads as above.
-xgatea CG CG VA VSS sg13_hv_nmos w=6u l=2u ng=2             $ W/L 3 for headroom at the top of the range, L = 2 um against DIBL
-xgateb CM CG VB VSS sg13_hv_nmos w=6u l=2u ng=2             $ as xgatea
+xgatea CG CG VA VSS sg13_hv_nmos w=48u l=2u ng=8           $ W/L 24, a small Vgs for headroom at the top of the range, L = 2 um against DIBL
+xgateb CM CG VB VSS sg13_hv_nmos w=48u l=2u ng=8           $ as xgatea
 xloada CG PBIAS VSTORE VSTORE sg13_hv_pmos w=2u l=4u        $ half of xpdiode, a quarter unit
 xloadb CM CM VSTORE VSTORE sg13_hv_pmos w=4u l=1u           $ W/L 4 leaves xgateb in saturation at 500 nA, small so CM settles fast
 
@@ -35,9 +38,13 @@ xclampy Y Y X VSS sg13_hv_nmos w=0.3u l=1u                  $ small, carries onl
 * HYSTERESIS
 * With CS high an eighth more of the right branch current reaches Y. Without it X and the stages after
 * it linger mid-rail while VMON creeps through the threshold, and the FSM's input cell then draws
-* crowbar current for microseconds at each decision.
+* crowbar current for microseconds at each decision. The eighth is steered rather than switched, into
+* a diode that holds YF near Y's level, so that joining YF to Y at a flip moves no charge: a YF at
+* VSTORE, or at VSS, kicked Y by tenths of a volt and CS chattered or the run stopped.
 xfbmirror YF CM VSTORE VSTORE sg13_hv_pmos w=0.5u l=1u      $ an eighth of xmirror
-xfbswitch Y CS YF VSS sg13_hv_nmos w=0.5u l=0.5u            $ hv, YF rises to VSTORE while it is off
+xfbswitch Y CS YF VSS sg13_hv_nmos w=0.5u l=0.5u            $ steers the eighth to Y while CS is high
+xfbdump YF CSB YD VSS sg13_hv_nmos w=0.5u l=0.5u            $ and to the diode while CS is low
+xfbdiode YD YD VSS VSS sg13_hv_nmos w=1u l=0.5u             $ as xpulldown, so YF rests near the level at which Y trips
 
 * OUTPUT STAGE
 * The pull-up and the buffer are starved from PB, so X resting mid-rail draws about 1.5 PB currents.
@@ -62,8 +69,10 @@ xoutn CS CSB VSS VSS sg13_lv_nmos w=0.5u l=0.13u            $ minimum
 
 * POWER-DOWN
 * The bias cell holds NB at VSS, which turns every sink off. X is held high, so xbufn holds CSI low
-* and CS follows it low.
+* and CS follows it low. CG is held at VSTORE: left floating, junction leakage takes it low, and
+* charging the common-gate pair's gates from there with a quarter unit takes over 100 us after PD falls.
 xoffpbias PBIAS PDHB VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.5u   $ only holds a node
+xoffcg CG PDHB VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.5u   $ only holds a node
 xoffy Y PDH VSS VSS sg13_hv_nmos w=0.5u l=0.5u              $ only holds a node
 xoffx X PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.5u             $ only holds a node, hv because PDHB swings to VMAX
 
@@ -75,10 +84,11 @@ cwire_cg CG VSS 2f
 cwire_cm CM VSS 2f
 cwire_pbias PBIAS VSS 3f
 cwire_y Y VSS 1f
+cwire_yf YF VSS 1f
+cwire_yd YD VSS 1f
 cwire_pb PB VSS 2f
 cwire_x X VSS 2f
 cwire_csi CSI VSS 2f
-cwire_yf YF VSS 1f
 cwire_csb CSB VSS 2f
 cwire_cs CS VSS 3f
 

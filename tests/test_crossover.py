@@ -78,3 +78,34 @@ def test_powers_below_harvesting_are_passed_over():
 def test_nothing_harvests_fails():
     with pytest.raises(CrossoverError, match="neither setting harvests"):
         crossover_dbm(PRF, np.full_like(PRF, -1.0), np.full_like(PRF, -0.5))
+
+
+def test_mid_level_with_a_positive_jump():
+    # Six reads 20 mV under LO at the low crossover and rises 60 mV per dB: it reaches LO at
+    # -12 + 1/3 dB, and the band to the high crossover at -11 dBm has its middle at -11.5 + 1/6.
+    from tools.crossover import mid_level_dbm
+    assert mid_level_dbm(-12.0, -11.0, 1.18, 1.16, 1.22) == pytest.approx((-12 + 1 / 3 - 11) / 2)
+
+
+def test_mid_level_with_a_negative_jump_starts_at_the_low_crossover():
+    from tools.crossover import mid_level_dbm
+    assert mid_level_dbm(-12.0, -11.0, 1.18, 1.20, 1.26) == pytest.approx(-11.5)
+
+
+def test_mid_level_order_of_crossovers():
+    from tools.crossover import mid_level_dbm
+    with pytest.raises(CrossoverError, match="not above"):
+        mid_level_dbm(-11.0, -12.0, 1.18, 1.16, 1.22)
+
+
+def test_mid_level_empty_band():
+    from tools.crossover import mid_level_dbm
+    # 100 mV under LO at 60 mV per dB needs 1.67 dB, more than the 1 dB band.
+    with pytest.raises(CrossoverError, match="above the high crossover"):
+        mid_level_dbm(-12.0, -11.0, 1.26, 1.16, 1.22)
+
+
+def test_mid_level_falling_six_fails():
+    from tools.crossover import mid_level_dbm
+    with pytest.raises(CrossoverError, match="does not rise"):
+        mid_level_dbm(-12.0, -11.0, 1.18, 1.22, 1.16)

@@ -51,3 +51,23 @@ def value_at(prf_dbm, curve, at_dbm):
     if not prf[0] <= at_dbm <= prf[-1]:
         raise CrossoverError(f"{at_dbm:g} dBm is outside the sweep")
     return float(np.interp(at_dbm, prf, values))
+
+
+def mid_level_dbm(low_dbm, high_dbm, lo_v, six_at_low_v, six_at_high_v):
+    """Middle of the band where four stages are both best and reached from six, in dBm.
+
+    Four stages are best between the low and the high crossover. Coming from six, the code leaves
+    only once VMON in six stages reaches LO (VMON in four at the low crossover), which a positive
+    jump puts above the low crossover; VMON in six is taken as linear in dBm between its values at
+    the two crossovers. Coming back down from three is not part of this band. A band that is empty
+    (six reaches LO only above the high crossover) is an error.
+    """
+    if not high_dbm > low_dbm:
+        raise CrossoverError(f"the high crossover {high_dbm:g} dBm is not above the low one {low_dbm:g} dBm")
+    slope = (six_at_high_v - six_at_low_v) / (high_dbm - low_dbm)
+    if not slope > 0:
+        raise CrossoverError("VMON in six stages does not rise from the low crossover to the high one")
+    enter = max(low_dbm, low_dbm + (lo_v - six_at_low_v) / slope)
+    if not enter < high_dbm:
+        raise CrossoverError(f"six stages reach LO only at {enter:.2f} dBm, above the high crossover {high_dbm:.2f} dBm")
+    return (enter + high_dbm) / 2

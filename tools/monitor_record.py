@@ -11,7 +11,9 @@ from pathlib import Path
 
 from tools import analog, thresholds
 
-SIX_STAGE_BLEED = 1 / 7  # copies of NB in six stages, from spice/monitor.spice
+# Copies of NB bled in each setting, from spice/monitor.spice: a stack of seven in six stages,
+# one copy more in four, two and a half more in three.
+BLEED_COPIES = {6: 1 / 7, 4: 1 / 7 + 1, 3: 1 / 7 + 2.5}
 
 
 def main(argv=None):
@@ -32,7 +34,8 @@ def main(argv=None):
         return 1
     decade = four_slow - four
     level = six + 2 * decade
-    resistance = decade / math.log(10) / (5e-9 * SIX_STAGE_BLEED)
+    bleeds = {stages: 5e-9 * copies for stages, copies in BLEED_COPIES.items()}
+    resistances = {stages: decade / math.log(10) / bleed for stages, bleed in bleeds.items()}
     text = f"""Monitor voltage and output resistance at {args.prf_dbm:g} dBm, six stages, 5 nA bias
 Command: python3 -m tools.monitor_record (tt, 27 C, VSTORE {args.vstore:g} V), {datetime.date.today().isoformat()}
 Circuit: harvester_analog schematic with wire loads, board source and L-match
@@ -42,12 +45,12 @@ Circuit: harvester_analog schematic with wire loads, board source and L-match
 | VMON, six stages, 500 nA bias | {six:.4f} V (drift {six_drift:.3g} mV/us at the end of the run) |
 | VMON step per decade of bleed, four stages, 500 to 50 nA | {decade:.4f} V |
 | VMON, six stages, 5 nA bias | {level:.4f} V |
-| Bleed in six stages at 5 nA | {5 * SIX_STAGE_BLEED:.3f} nA |
-| Output resistance at that bleed | {resistance / 1e6:.0f} MOhm |
+| Bleed at 5 nA in six, four and three stages | {bleeds[6] * 1e9:.3f}, {bleeds[4] * 1e9:.2f}, {bleeds[3] * 1e9:.1f} nA |
+| Output resistance at those bleeds | {resistances[6] / 1e6:.0f}, {resistances[4] / 1e6:.0f}, {resistances[3] / 1e6:.0f} MOhm |
 
 The hold node settles with tens of microseconds at 5 nA, so the 5 nA level is the 500 nA level plus
-two decade steps, as in make thresholds. The output resistance is the decade step over ln(10) times
-the bleed, the slope of VMON against bleed current in weak inversion.
+two decade steps, as in make thresholds. Each output resistance is the decade step over ln(10)
+times that setting's bleed, the slope of VMON against bleed current in weak inversion.
 """
     (analog.ROOT / "results/monitor_m6dbm.txt").write_text(text)
     print(text)

@@ -66,7 +66,7 @@ def sweep_point(folder, vstore, stages, prf_dbm):
 def vmon(folder, vstore, stages, prf_dbm, ibias):
     """Settled VMON of harvester_analog in a setting, and its drift over the run's last 0.4 us in mV/us.
 
-    Six stages bleed a seventh of a copy, so their hold node settles with about 1 us at 500 nA
+    Six stages bleed a seventh of a copy, so their hold node settles slowest (about 0.5 us at 500 nA)
     and gets a longer run.
     """
     name = f"vmon_{vstore:g}_{stages}_{prf_dbm:.3f}_{ibias}".replace("-", "m")
@@ -87,6 +87,30 @@ def parallel(jobs, function, arguments):
         return list(pool.map(lambda args: function(*args), arguments))
 
 
+def recorded_sweep(path, origin, keys):
+    """{(vstore, stages, prf): (pce, drift)} for every key from a pce_sweep.csv, and a line naming it."""
+    text = Path(path).read_text().splitlines()
+    found = {}
+    for row in csv.DictReader(line for line in text if not line.startswith("#")):
+        try:
+            key = (float(row["vstore_v"]), int(row["stages"]), float(row["prf_dbm"]))
+            found[key] = (float(row["pce_pct"]), float(row["drift_pct"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SystemExit(f"thresholds: {path}: unreadable row {row}: {error}")
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise SystemExit(f"thresholds: {path} has no point for {len(missing)} of {len(keys)} runs, the first {missing[0]}")
+    return {key: found[key] for key in keys}, f"PCE points read from {path} ({origin}), not simulated in this run"
+
+
+def through_points(vstores, values):
+    """A polynomial in vstore through every (vstore, value), as a SPICE expression (up to three points)."""
+    if not 1 <= len(vstores) <= 3:
+        raise ValueError(f"{len(vstores)} VSTORE values, where one to three are supported")
+    coefficients = np.polyfit(vstores, values, len(vstores) - 1)[::-1]
+    return "+".join(f"({value:.5f})" + "*vstore" * power for power, value in enumerate(coefficients))
+
+
 def fit_line(vstores, values):
     """(offset, slope) of a value against VSTORE, or (value, 0) from a single VSTORE."""
     if len(vstores) == 1:
@@ -100,7 +124,13 @@ def main(argv=None):
     parser.add_argument("--vstore", type=float, nargs="+", default=[1.6, 2.0, 2.4])
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--folder", default="build/thresholds")
+    parser.add_argument("--sweep-from", metavar="CSV",
+                        help="read the PCE points from a recorded results/pce_sweep.csv instead of simulating them "
+                             "(for a change that leaves the main chain alone); the outputs say so")
+    parser.add_argument("--sweep-origin", metavar="TEXT", help="what run made the --sweep-from points, for the outputs")
     args = parser.parse_args(argv)
+    if args.sweep_from and not args.sweep_origin:
+        parser.error("--sweep-from needs --sweep-origin to say what run made the points")
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -109,8 +139,14 @@ def main(argv=None):
 
     # PCE SWEEPS
     points = [(folder, vstore, stages, prf) for vstore in args.vstore for stages in SETTINGS for prf in powers]
-    swept = dict(zip([point[1:] for point in points], parallel(args.jobs, sweep_point, points)))
+    if args.sweep_from:
+        swept, source = recorded_sweep(args.sweep_from, args.sweep_origin, [point[1:] for point in points])
+    else:
+        swept, source = dict(zip([point[1:] for point in points], parallel(args.jobs, sweep_point, points))), None
+    args.source = source
     with open(analog.ROOT / "results/pce_sweep.csv", "w", newline="") as stream:
+        if source:
+            stream.write(f"# {source}\n")
         table = csv.writer(stream)
         table.writerow(["vstore_v", "stages", "prf_dbm", "pce_pct", "drift_pct"])
         for (vstore, stages, prf), (value, drift) in swept.items():
@@ -146,6 +182,16 @@ def main(argv=None):
             for stages in SETTINGS:
                 row[f"vmon_{name}_{stages}_5n"] = row[f"vmon_{name}_{stages}_500n"] + 2 * row["decade_v"]
 
+    # MID LEVEL OF THE WHOLE-CIRCUIT BENCH (500 nA)
+    # The middle of the band where four stages are best and reached from six, from the same curves.
+    for row in rows:
+        try:
+            row["mid_500n_dbm"] = crossover.mid_level_dbm(row["low_dbm"], row["high_dbm"], row["vmon_low_4_500n"],
+                                                          row["vmon_low_6_500n"], row["vmon_high_6_500n"])
+        except crossover.CrossoverError as error:
+            failures.append(f"VSTORE {row['vstore_v']:g} V, mid level: {error}")
+            row["mid_500n_dbm"] = (row["low_dbm"] + row["high_dbm"]) / 2
+
     # JUMP CHECK
     # Thresholds are VMON in four stages at each crossover; six stages must not read above LO, nor three
     # below HI, by more than the spacing, or the code skips a setting.
@@ -168,11 +214,14 @@ def main(argv=None):
 
 def write_results(rows, powers, swept, args, failures):
     stamp = datetime.date.today().isoformat()
-    command = "make thresholds (python3 -m tools.thresholds " + " ".join(f"--vstore {v:g}" for v in args.vstore) + ")"
+    command = "python3 -m tools.thresholds " + " ".join(f"--vstore {v:g}" for v in args.vstore)
+    command = f"{command} --sweep-from {args.sweep_from}" if args.sweep_from else f"make thresholds ({command})"
     if rows:
         names = list(rows[0])
         with open(analog.ROOT / "results/thresholds.csv", "w", newline="") as stream:
             stream.write(f"# {command}, tt, {stamp}\n")
+            if args.source:
+                stream.write(f"# {args.source}\n")
             table = csv.DictWriter(stream, names)
             table.writeheader()
             for row in rows:
@@ -180,15 +229,20 @@ def write_results(rows, powers, swept, args, failures):
         vstores = [row["vstore_v"] for row in rows]
         lines = [f"* Generated by tools/thresholds.py ({command}) on {stamp}. Do not edit.",
                  "* Thresholds are VMON in four stages at the typical crossovers, linear in VSTORE."]
+        if args.source:
+            lines.append(f"* {args.source}.")
         for bias in ("5n", "500n"):
             for name, key in (("lo", "low"), ("hi", "high")):
                 offset, slope = fit_line(vstores, [row[f"vmon_{key}_4_{bias}"] for row in rows])
                 lines.append(f".param vth_{name}_{bias}={{{offset:.4f}+{slope:.4f}*vstore}}")
         for name, values in (("prf_low_dbm", [row["low_dbm"] for row in rows]),
-                             ("prf_high_dbm", [row["high_dbm"] for row in rows]),
-                             ("prf_mid_500n_dbm", [(row["low_dbm"] + row["high_dbm"]) / 2 for row in rows])):
+                             ("prf_high_dbm", [row["high_dbm"] for row in rows])):
             offset, slope = fit_line(vstores, values)
             lines.append(f".param {name}={{{offset:.3f}+{slope:.3f}*vstore}}")
+        # The mid level is only a stimulus of the whole-circuit bench, which runs at the swept VSTOREs,
+        # so it passes through each of them rather than along a line.
+        lines.append("* The mid level passes through its value at each swept VSTORE.")
+        lines.append(f".param prf_mid_500n_dbm={{{through_points(vstores, [row['mid_500n_dbm'] for row in rows])}}}")
         for failure in failures:
             lines.append(f"* failed: {failure}")
         (analog.ROOT / "benches/thresholds.inc").write_text("\n".join(lines) + "\n")

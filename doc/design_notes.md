@@ -6,21 +6,29 @@ Failures met while building the first cut at tt, each with its cause and the fix
 
 - **Clamp too weak.** With 40 um diodes whose wells sat on their sources, T6 reached 3.50 V (VSTORE 2.0 V) and 3.95 V (2.4 V) at 0 dBm in four stages. The wells were moved to the gate and drain node, which carries 17 times the current at 1.3 V, and the devices were widened.
 - **The clamp ate the four-stage setting.** Once the clamp held T6, the idle pair (stages 5 and 6) pumped about 19 uA through it at -10 dBm, four times the output current, and four stages reached only 9.9 % PCE. No four-stage crossover existed. A transmission gate between T4 and the input of stage 5 now opens in four stages, so the idle pair floats and the clamp carries only leakage. Four-stage PCE rose to 27 % at -10 dBm and T6 stays at 2.8 V at 0 dBm.
-- **Floating idle pair settles slowly.** With the pair released, its input node drifts for microseconds after a preset and its charge leaves through the clamp. PCE runs of four stages therefore print their drift, and presets put that node a step below T4.
+- **Floating idle pair read as harvested power.** With the pair released, a preset of T6 above VSTORE drained through the clamp for microseconds and showed as a steady 2 % PCE in four stages down to -22 dBm, which hid the low crossover. The idle pair is now preset at VSTORE with no step across it, which brought the -22 dBm point to -0.7 %, the same draw as the other settings.
 - **L-match sharper than the settings.** A 25 fF change at the RF node moved three-stage PCE at -10 dBm from 32 % to 27 %. Each setting matches best where its input resistance meets the match, and the pinned amplitudes of 6, 4 and 3 stages put those powers only 1 to 2 dB apart, so the crossovers sit about 1.1 dB apart whatever the tuning. The match was retuned (72 nH, 0.17 pF) so that the crossovers lie near -12.6 and -11.5 dBm, above the -14 dBm window of the whole-circuit run.
 
 ## Monitor
 
 - **VMON too low at 500 nA.** With 1 um diodes and 40 fF pumps VMON was 0.43 V at -14 dBm. Diodes of 4 um and pumps of 150 fF give about 1.15 V at the low crossover. Wider diodes lower VMON again (48 um: 0.05 V), because their reverse leakage grows faster than their forward conduction.
 - **Switched coupling caps detuned the match.** A first correction of the stage-count jump switched caps from the pumped nodes to ground. It worked on VMON but added about 30 fF at the RF node in four and three stages, which cut four-stage PCE at -12.5 dBm from 19.5 % to 14.6 %. The correction now switches the bleed instead, which leaves the RF node alone.
+- **A larger bleed reversed the settings at 500 nA.** To lower the 5 nA thresholds (next note), the bleed was made seven times larger in every setting. At 500 nA the four- and three-stage bleeds (4 and 9 uA) then took the monitor's diodes out of weak inversion, and at VSTORE 2.0 V six stages read 147 mV above four at the low crossover, twice the threshold spacing (make thresholds with that monitor, 2026-12-23, results not kept). The bleed went back to a seventh of a copy in six stages, and the comparator's range was widened instead.
+- **The jumps grow with VSTORE (open).** The switched bleed corrects a fixed VMON step per setting, while the chain's pinning of the RF amplitude grows with VSTORE. At the typical crossovers six stages read below four, and three above four, by -54 and -25 mV at VSTORE 1.6 V, +20 and +31 mV at 2.0 V, and +87 and +87 mV at 2.4 V, where the jumps exceed the 71 mV spacing and make thresholds fails (results/thresholds.csv). At 2.4 V the code can skip from six to three stages, and at 1.6 V it can cycle between six and four. Not fixed in the first cut.
+- **The whole-circuit run stayed in six stages at the mid level.** function_tt read 3 windows: 6, 6, 3, 6 (signoff sim system at tt, 2026-12-23, before the two fixes here). The mid level was the middle of the two crossovers in dB, -12.10 dBm at 2.0 V, while the positive low jump (+20 mV) lets six stages leave only about 0.3 dB above the low crossover, so the level sat at the bottom edge of the band that four stages can be reached in. And with the 0.5 pF hold, VMON in six stages at 500 nA settled with about 1.2 us, so at the end of the 3 us window it read 1.164 V against LO at 1.174 V, still rising. Settled, it reads 1.1745 V there (scratch run, 0.1 pF hold). The hold went to 0.1 pF, which settles in about 0.5 us at 500 nA (and about 20 us rather than 96 us at 5 nA), and make thresholds now places the mid level in the middle of the band where four stages are both best and reached from six (tools/crossover.py, mid_level_dbm).
 - **Hold node too slow to simulate.** At 5 nA VMON settles with tens of microseconds. The 5 nA levels are taken from the 500 nA ones plus two decade steps of bleed (weak-inversion law), measured in the same sweeps.
 
 ## Comparator and bias
 
+- **5 nA thresholds above the comparator's input range.** make thresholds puts the 5 nA pair at 1.82 and 1.90 V for VSTORE 2.0 V, while the comparator tripped only up to about VSTORE - 0.2 V, and 19 of 30 trip samples never tripped on the high threshold. The followers now drop a large Vgs (W/L 80 to 5 at the same area) and the common-gate pair a small one (W/L 3 to 24), so the common-gate node stays below VSTORE up to INP = VSTORE. In a DC sweep at tt (scratch deck, comparator with thr_mux, bias and the FSM's input cell) the trip error was -1.25 to -5.25 mV for thresholds from 0.9 V to VSTORE - 0.25 V, and +11 to +23 mV with the threshold 50 mV above VSTORE.
+
+- **The wider common-gate pair slept too deep.** With the 96 um2 pair, power-down left CG floating, and junction leakage took it to 0.46 V. After PD fell, a quarter unit of bias took over 150 us to charge the pair's gates, and the rising CG coupled CM 0.24 V above VSTORE, which shut the mirror, so the wake bench never saw CS rise, and the power bench's operating point with PD high did not converge (signoff sim wake and power at tt). A smaller pair (W/L 24 at 6 um2) woke in 37 us but tripped 10 to 25 mV off at the ends of the range. A small pMOS now holds CG at VSTORE in power-down, so the gates start charged and CG only falls to its level: wake reads 23.3 us at tt, 24.7 us at slow_cold and 17.9 us at fast_hot (signoff sim wake at each corner, 2026-12-23).
+- **Trip runs stopped at the comparator's flip, and then CS chattered.** 7 of 30 trip samples at tt stopped with a time step too small as the comparator flipped, naming the bench's compliance diode or the IBIAS node. Dropping the diode's 1 kOhm series resistance (an internal node with a 5 ps time constant, 5 uV at 5 nA) left 4 of 30 stopping; a behavioural source, 100 fF at the source, rshunt, itl4=100 or a 2 us step limit each cured some samples and not others. The comparator's nodes hold about a femtocoulomb and its branches carry about a nanoampere, below ngspice's default charge and current tolerances (10 fC, 1 pA), so their truncation error went unchecked. With chgtol=1e-16 and abstol=1e-15 in the trip deck the runs went through and showed a real fault: CS rose twice within 20 us in 6 of 30 samples. The hysteresis current had been switched into Y from a YF that rested at VSTORE (first cut) or at VSS (steered to ground), and joining YF to Y at the flip kicked Y by tenths of a volt. The eighth is now steered into a diode like xpulldown while CS is low, so YF rests near the level at which Y trips; all 30 samples then ran with one rise each (signoff sim trip at tt, 2026-12-23: 3 sigma 15.2 and 15.4 mV). The series resistance stays out of `benches/board.inc`.
 - **Sink mismatch dominated the trip error** (sigma 8.4 mV with 8 um2 sinks), because a sink's error moves both the follower and the common-gate device. Each sink became a series-parallel set of four bias units (sigma 4.5 mV).
 - **Copies of equal W/L were not equal.** hv nMOS in weak inversion moved by about 30 % with L at equal W/L. Every copy of NB is now built from the exact master unit (2/4 um).
 - **Power-down leak through a follower.** A high VMON drove current through a follower and the common-gate device while the sinks were off. The follower supply is cut in power-down.
-- **Input range too narrow for the 500 nA thresholds.** The nMOS follower into pMOS common-gate topology works from about 0.95 V at 5 nA and 1.4 V at 500 nA, while the 500 nA thresholds lie near 1.2 V.
+- **Input range too narrow for the 500 nA thresholds.** The nMOS follower into pMOS common-gate topology worked from about 0.95 V at 5 nA and 1.4 V at 500 nA, while the 500 nA thresholds lie near 1.2 V. The followers now fold into an nMOS common-gate pair with pMOS loads, and the currents are compared at a mirror node, which works from 0.75 V to VSTORE - 0.25 V at both biases.
+- **Slow comparator edges cost crowbar in the FSM.** With VMON creeping through a threshold, the starved output stage left CS near mid-rail for about a microsecond, and the FSM's input cell drew a few pJ each time. Active power read 132 nW. A long-channel inverter now shapes the edge, a keeper finishes the starved rise, and an eighth of the right branch current is fed back to the comparison node once CS is high. Active power reads 93 nW.
 
 ## Logic and its simulation
 
@@ -28,9 +36,14 @@ Failures met while building the first cut at tt, each with its cause and the fix
 - **Timestep too small at clock edges.** The power bench with the transistor FSM stopped at the first clock edges whatever the step or tolerance, until integration was held to first order (maxord=1).
 - **Icarus cannot compile the kit's Verilog models** (edge-sensitive paths with ifnone). The d_cosim netlist is written by Yosys from the cells' Liberty functions, with the clock gate's function written by hand because Yosys does not read its statetable.
 - **Two rising edges per clock in d_cosim.** An adc_bridge with in_low below in_high passes a clock edge as 0, x, 1, and Icarus counts both 0 to x and x to 1 as rising edges, so the FSM stepped twice. The bridge now has no unknown band.
+- **d_cosim lowers trtol for the whole circuit.** With any A device ngspice sets trtol to 1, which doubled the steps of the whole-circuit run (0.3 us of it: 18,176 accepted steps and 52 s against 9,065 and 24 s). The first CI run stopped the system bench at its 30-minute limit. The system and hold decks set xtrtol=7, the default that the PCE benches run with; the digital side has no truncation error.
 - **Whole-circuit run too long with transistor logic.** The 21 FSM cells made a step 4.6 times dearer (5.6 against 1.2 ms), about 56 CPU minutes for 12 us. The state logic runs in d_cosim, with kit buffers on the pins that meet analog blocks.
 
 ## Benches
 
+- **A lead at the bottom of the sweep read as a crossover.** At VSTORE 2.4 V four stages led six by 0.07 points at -18 dBm, where neither harvests 0.5 %, and make thresholds stopped there. A crossover is now the power above which the challenger leads to the top of the sweep.
+- **The pce bench lacked the kit's OR gate.** Its decks took the leaf cells from signoff's netlist, which holds only the listed cells, and the first CI run failed with an unknown subcircuit sg13g2_or2_1. The decks include the kit's cell library.
+
 - **.ic on a port node is ignored.** A preset named through the subcircuit that only passes a net on (xdut.xcore.xchain.t3) is not a node; the taps are named at rect_core's level.
+- **Batch ngspice simulated twice.** A deck with a .tran line, netlist .meas lines and run in its control section was simulated a second time after the control section, with slightly different figures. Such decks end their control section with quit.
 - **Parameters inside .control.** Braces are not evaluated in .control, so windows that depend on parameters are netlist .meas lines.
