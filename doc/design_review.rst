@@ -38,7 +38,10 @@ First review
      - high
      - Thresholds are VMON in four stages at each crossover, and the bleed is switched with the
        setting so that six and three stages read alike at their crossovers (second review, C2).
-       make thresholds fails if a remaining jump is not below the threshold spacing.
+       make thresholds fails if a remaining jump is not below the threshold spacing, and places
+       the whole-circuit bench's mid level in the middle of the band where four stages are both
+       best and reached from six (at the middle of the crossovers the level sat at the bottom
+       edge of that band, and function_tt read 3 windows).
      - make thresholds (jump check); function_tt; hold
    * - R4
      - A 500 nA bias lowers VMON by about 0.6 V, so the 5 nA pair keeps the whole-circuit run
@@ -63,7 +66,10 @@ First review
      - The pce bench reads the comparator while the 5 nA hold node is still 150 mV low.
      - medium
      - The decision is taken at 500 nA with its own pair, where VMON settles within the run,
-       and the bench prints VMON's drift at the decision.
+       and the bench prints VMON's drift at the decision. In the runs of 2026-12-23 VMON was
+       still rising by 21 to 58 mV/us at the decisions, in each case away from a threshold that
+       it had already passed (every printed CS agrees with a still higher VMON), so the decisions
+       stand; the monitor's hold is now 0.1 pF, which settles in about 0.5 us at 500 nA.
      - pce.vmon_drift
    * - R8
      - With the clock running through power-down, five flops leak and clock away the whole
@@ -75,8 +81,11 @@ First review
      - Seven whole-circuit runs at about 16 minutes each push CI far past 30 minutes.
      - medium
      - The FSM's state logic runs in d_cosim in the whole-circuit runs (a transistor FSM made each
-       step 4.6 times dearer), faults aim at function_tt, and the system bench has minutes set.
-       The power bench keeps the transistor FSM.
+       step 4.6 times dearer), the whole-circuit decks keep trtol at 7 under d_cosim (xtrtol),
+       faults aim at function_tt, and the system bench has minutes set. The power bench keeps the
+       transistor FSM. A whole-circuit run still takes about 22 CPU minutes (eight runs sharing eight
+       cores, README CPU table) against the 8 budgeted,
+       so CI runs above its 30-minute aim (README, CPU).
      - .ci/run prints its wall time; the README's CPU table
 
 Second review
@@ -97,7 +106,8 @@ Second review
      - high
      - make thresholds finds the crossovers at 1.6, 2.0 and 2.4 V and writes each threshold as a
        line in VSTORE, which the MCU (and every bench) applies for the present VSTORE.
-     - make thresholds (results/thresholds.csv); function_corners at 1.6 and 2.4 V
+     - make thresholds (results/thresholds.csv); function_corners at 1.6 and 2.4 V. The jumps
+       that C2 corrects grow with VSTORE, and make thresholds fails at 2.4 V (still open, see C2).
    * - C2
      - Six stages read VMON lower, and three stages higher, than four at the same power by more
        than the threshold spacing, so S6 leaves late and S3 holds on falling power; the pce
@@ -105,8 +115,11 @@ Second review
      - high
      - The monitor's bleed is switched with the setting (a seventh of a copy in six stages, one
        and a seventh in four, two and a half more in three), which leaves a small positive
-       hysteresis at each crossover. The pce bench runs the decision from S6 and from S3 and
-       reports the worse.
+       hysteresis at each crossover at VSTORE 2.0 V (+18 and +30 mV). The pce bench runs the
+       decision from S6 and from S3 and reports the worse. Still open away from 2.0 V: the
+       correction is fixed while the pinning it corrects changes with VSTORE, so the jumps read -57
+       and -26 mV at 1.6 V and +88 and +85 mV at 2.4 V, beyond the 71 mV spacing (make thresholds
+       fails there); function_corners is pending.
      - make thresholds (jump check); pce.stages_from_s6, pce.stages_from_s3; hold; function_tt
    * - C3
      - The clamp row ran at 2.0 V only, while at 2.4 V the idle pair of four stages can lift T6

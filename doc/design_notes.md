@@ -14,8 +14,8 @@ Failures met while building the first cut at tt, each with its cause and the fix
 - **VMON too low at 500 nA.** With 1 um diodes and 40 fF pumps VMON was 0.43 V at -14 dBm. Diodes of 4 um and pumps of 150 fF give about 1.15 V at the low crossover. Wider diodes lower VMON again (48 um: 0.05 V), because their reverse leakage grows faster than their forward conduction.
 - **Switched coupling caps detuned the match.** A first correction of the stage-count jump switched caps from the pumped nodes to ground. It worked on VMON but added about 30 fF at the RF node in four and three stages, which cut four-stage PCE at -12.5 dBm from 19.5 % to 14.6 %. The correction now switches the bleed instead, which leaves the RF node alone.
 - **A larger bleed reversed the settings at 500 nA.** To lower the 5 nA thresholds (next note), the bleed was made seven times larger in every setting. At 500 nA the four- and three-stage bleeds (4 and 9 uA) then took the monitor's diodes out of weak inversion, and at VSTORE 2.0 V six stages read 147 mV above four at the low crossover, twice the threshold spacing (make thresholds with that monitor, 2026-12-23, results not kept). The bleed went back to a seventh of a copy in six stages, and the comparator's range was widened instead.
-- **The jumps grow with VSTORE (open).** The switched bleed corrects a fixed VMON step per setting, while the chain's pinning of the RF amplitude grows with VSTORE. At the typical crossovers six stages read below four, and three above four, by -54 and -25 mV at VSTORE 1.6 V, +20 and +31 mV at 2.0 V, and +87 and +87 mV at 2.4 V, where the jumps exceed the 71 mV spacing and make thresholds fails (results/thresholds.csv). At 2.4 V the code can skip from six to three stages, and at 1.6 V it can cycle between six and four. Not fixed in the first cut.
-- **The whole-circuit run stayed in six stages at the mid level.** function_tt read 3 windows: 6, 6, 3, 6 (signoff sim system at tt, 2026-12-23, before the two fixes here). The mid level was the middle of the two crossovers in dB, -12.10 dBm at 2.0 V, while the positive low jump (+20 mV) lets six stages leave only about 0.3 dB above the low crossover, so the level sat at the bottom edge of the band that four stages can be reached in. And with the 0.5 pF hold, VMON in six stages at 500 nA settled with about 1.2 us, so at the end of the 3 us window it read 1.164 V against LO at 1.174 V, still rising. Settled, it reads 1.1745 V there (scratch run, 0.1 pF hold). The hold went to 0.1 pF, which settles in about 0.5 us at 500 nA (and about 20 us rather than 96 us at 5 nA), and make thresholds now places the mid level in the middle of the band where four stages are both best and reached from six (tools/crossover.py, mid_level_dbm).
+- **The jumps move with VSTORE (open).** The switched bleed corrects VMON by a fixed step per setting, while the step it corrects changes with VSTORE. With jumps taken as VMON in four less VMON in six at the low crossover, and in three less in four at the high one (positive is hysteresis), make thresholds read -57 and -26 mV at VSTORE 1.6 V, +18 and +30 mV at 2.0 V, and +88 and +85 mV at 2.4 V (results/thresholds.csv, 2026-12-23; the first sweep gave -54/-25, +20/+31 and +87/+87 mV). At 2.4 V the jumps exceed the 71 mV spacing and make thresholds fails; the code can skip from six to three stages there, and at 1.6 V it can cycle between six and four. function_corners misses at both ends. Not fixed in the first cut: the correction would have to fall by about 145 mV from 1.6 to 2.4 V.
+- **The whole-circuit run stayed in six stages at the mid level.** function_tt read 3 windows: 6, 6, 3, 6 (signoff sim system at tt, 2026-12-23, before the two fixes here). The mid level was the middle of the two crossovers in dB, -12.10 dBm at 2.0 V, while the positive low jump (+20 mV) let six stages leave only about 0.3 dB above the low crossover, so the level sat at the bottom edge of the band that four stages can be reached in. And with the 0.5 pF hold, VMON in six stages at 500 nA settled with about 1.2 us, so at the end of the 3 us window it read 1.164 V against LO at 1.174 V, still rising. Settled, it reads 1.1745 V there (scratch run, 0.1 pF hold). The hold went to 0.1 pF, which settles in about 0.5 us at 500 nA (and about 20 us rather than 96 us at 5 nA), and make thresholds now places the mid level in the middle of the band where four stages are both best and reached from six (tools/crossover.py, mid_level_dbm). function_tt then read 4 windows, 6, 4, 3, 6 (signoff sim system at tt, 2026-12-23, with the comparator's hysteresis then steered to VSS).
 - **Hold node too slow to simulate.** At 5 nA VMON settles with tens of microseconds. The 5 nA levels are taken from the 500 nA ones plus two decade steps of bleed (weak-inversion law), measured in the same sweeps.
 
 ## Comparator and bias
@@ -28,7 +28,7 @@ Failures met while building the first cut at tt, each with its cause and the fix
 - **Copies of equal W/L were not equal.** hv nMOS in weak inversion moved by about 30 % with L at equal W/L. Every copy of NB is now built from the exact master unit (2/4 um).
 - **Power-down leak through a follower.** A high VMON drove current through a follower and the common-gate device while the sinks were off. The follower supply is cut in power-down.
 - **Input range too narrow for the 500 nA thresholds.** The nMOS follower into pMOS common-gate topology worked from about 0.95 V at 5 nA and 1.4 V at 500 nA, while the 500 nA thresholds lie near 1.2 V. The followers now fold into an nMOS common-gate pair with pMOS loads, and the currents are compared at a mirror node, which works from 0.75 V to VSTORE - 0.25 V at both biases.
-- **Slow comparator edges cost crowbar in the FSM.** With VMON creeping through a threshold, the starved output stage left CS near mid-rail for about a microsecond, and the FSM's input cell drew a few pJ each time. Active power read 132 nW. A long-channel inverter now shapes the edge, a keeper finishes the starved rise, and an eighth of the right branch current is fed back to the comparison node once CS is high. Active power reads 93 nW.
+- **Slow comparator edges cost crowbar in the FSM.** With VMON creeping through a threshold, the starved output stage left CS near mid-rail for about a microsecond, and the FSM's input cell drew a few pJ each time. Active power read 132 nW. A long-channel inverter now shapes the edge, a keeper finishes the starved rise, and an eighth of the right branch current is fed back to the comparison node once CS is high. Active power read 93 nW then, and 92.39 nW with the present comparator (signoff sim power at tt, 2026-12-23).
 
 ## Logic and its simulation
 
