@@ -83,8 +83,8 @@ First review
      - The FSM's state logic runs in d_cosim in the whole-circuit runs (a transistor FSM made each
        step 4.6 times dearer), the whole-circuit decks keep trtol at 7 under d_cosim (xtrtol),
        faults aim at function_tt, and the system bench has minutes set. The power bench keeps the
-       transistor FSM. A whole-circuit run still takes about 22 CPU minutes (eight runs sharing eight
-       cores, README CPU table) against the 8 budgeted,
+       transistor FSM. A whole-circuit run still takes about 19 CPU minutes (CI run of 2026-12-23, README
+       CPU table) against the 8 budgeted,
        so CI runs above its 30-minute aim (README, CPU).
      - .ci/run prints its wall time; the README's CPU table
 

@@ -31,36 +31,36 @@ the typical corner. Corners, mismatch closure, the drawn core and the Verilog-A 
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (no layout is drawn yet). Runs:
-**A** `signoff sim signoff/harvester.toml BENCH --corner CORNER` on 2026-12-23 with the committed
-circuit (c15b4b5); **B** the same day with the monitor and thresholds as committed but the
-comparator's hysteresis steered another way (to VSS, or by CSI and X); **D** the same day before
-c15b4b5, with the first widened comparator, the 0.5 pF monitor hold and the thresholds of 6a1e430;
-**C** the first CI run (625936f). The CI run of this commit repeats every row on the committed
-circuit.
+Every figure is from the schematic with estimated wire loads (no layout is drawn yet). All come
+from one run, **CI**: `.ci/run` on a clean clone of commit 382075c with an empty HOME, 2026-12-23,
+which ran `signoff run signoff/harvester.toml` at every corner of each row. The trip rows at
+slow_cold and fast_hot, which CI runs at tt only, come from **A**: `signoff sim
+signoff/harvester.toml trip --corner CORNER` on the same circuit and day.
 
-| Row | Limit | tt | Other corners | Run |
+| Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| sensitivity_m14dbm, VSTORE 1.6 V, six stages | at least 0.5 uW | 5.71 uW | met in C | A, C |
-| sensitivity_m17dbm (stretch) | at least 0.5 uW | 0.943 uW | -0.004 uW at slow_cold in C | A, C |
-| pce_m10dbm, tracked setting | at least 15 % | 29.40 % (D) | 21.16 % slow_cold, 36.58 % fast_hot (B) | D, B |
-| pce_m10dbm_typ30 (stretch) | at least 30 % | 29.40 % | | D |
-| tracking_gain_m6dbm | at least 3 points | 13.03 points (D) | 11.80 slow_cold, 14.41 fast_hot (B) | D, B |
-| active_power | at most 100 nW | 92.39 nW | | A |
-| pd_power | at most 10 nW | 7.19 nW | | A |
-| trip_error_lo, 3 sigma of 30 | within 50 mV | 15.18 mV | 15.86 slow_cold, -15.46 fast_hot | A |
-| trip_error_hi, 3 sigma of 30 | within 50 mV | 15.41 mV | 16.09 slow_cold, -15.14 fast_hot | A |
-| wakeup | at most 50 us | 23.31 us | 24.72 slow_cold, 17.88 fast_hot (D) | A, D |
-| function_tt | 4 windows | 4 (6, 4, 3, 6) | | B |
-| function_corners | 4 windows | 2 at 1.6 V (4, 4, 3, 4), 3 at 2.4 V (6, 6, 3, 6) | not run by hand | B |
-| vmax_startup | at most 100 mV | 0.001 mV | 2.53 mV slow_cold, 0.011 mV fast_hot in an earlier run | A |
-| clamp_0dbm (project), four stages, 0 dBm | at most 3.3 V | 2.59 V at 2.0 V, 2.99 V at 2.4 V | met in C | A, C |
-| hold (project), 4 cases | at most 1 change | 1 | | B |
+| sensitivity_m14dbm, VSTORE 1.6 V, six stages | at least 0.5 uW | 5.71 uW | 3.09 uW (still moving 7 % between its last windows) | 8.72 uW |
+| sensitivity_m17dbm (stretch) | at least 0.5 uW | 0.943 uW | -0.006 uW, missed | 3.07 uW |
+| pce_m10dbm, tracked setting | at least 15 % | 29.48 % (3 stages) | 21.16 % (4 stages) | 36.58 % (3 stages) |
+| pce_m10dbm_typ30 (stretch, tt) | at least 30 % | 29.48 %, missed | | |
+| tracking_gain_m6dbm | at least 3 points | 13.04 points | 11.80 points | 14.41 points |
+| active_power (tt) | at most 100 nW | 92.39 nW | | |
+| pd_power (tt) | at most 10 nW | 7.19 nW | | |
+| trip_error_lo, 3 sigma of 30 samples | within 50 mV | 15.18 mV | 15.86 mV (A) | -15.46 mV (A) |
+| trip_error_hi, 3 sigma of 30 samples | within 50 mV | 15.41 mV | 16.09 mV (A) | -15.14 mV (A) |
+| wakeup | at most 50 us | 23.31 us | 24.71 us | 17.89 us |
+| function_tt | 4 windows | 4 (6, 4, 3, 6) | | |
+| function_corners, VSTORE 1.6 V | 4 windows | 2 (4, 4, 3, 4) | no value: stops at its operating point | 2 (4, 4, 3, 4) |
+| function_corners, VSTORE 2.4 V | 4 windows | 3 (6, 6, 3, 6) | 3 (6, 6, 3, 6) | 3 (6, 3, 3, 6) |
+| vmax_startup | at most 100 mV | 0.001 mV | 2.53 mV | 0.011 mV |
+| clamp_0dbm (project), four stages, 0 dBm, VSTORE 2.0 and 2.4 V | at most 3.3 V | 2.59, 2.99 V | 2.06, 2.43 V | 2.46, 2.86 V |
+| hold (project, tt), 4 cases | at most 1 change | 0, 1, 0, 1 | | |
+| rect_t3_current, rect_clamp_current (printed, tt) | none | T3 switch up to 21.6 uA, clamp up to 0.06 uA | | |
 | model_agreement, logic_bench, flow rows | | not built | | |
 
-The pce bench decides the setting at 500 nA from S6 and from S3 and takes the worse; at -10 dBm
-it chose three stages at tt and fast_hot and four at slow_cold, at -6 dBm three everywhere.
-The CI run prints every row at every corner; `signoff/pending` holds what it misses.
+The pce bench decides the setting at 500 nA from S6 and from S3 and takes the worse. Every row
+that misses, and every part not built, is in `signoff/pending`, which CI prints. The CI run ended
+in SIGNOFF OPEN: only SIGNOFF PASS is signed off.
 
 ## Tools and set-up
 
@@ -146,26 +146,28 @@ each setting reads alike at its crossover, with a small positive hysteresis.
 
 ## CPU
 
-Measured from the rusage lines of the decks (`python3 -m tools.cpu_table`), for the tt runs of
-2026-12-23 (runs A and B above), eight runs sharing eight cores. CI prints the same table for its
-own run.
+Measured from the rusage lines of the decks (`python3 -m tools.cpu_table`), as printed by the CI
+run named under Results (every bench at every corner of its rows, on eight cores; the planted
+fault's second whole-circuit run is not in it). That CI run took 3723 s of wall time.
 
 | Bench | ngspice runs | Time steps | CPU s | ms per step |
 |---|---|---|---|---|
-| clamp | 2 | 44500 | 53 | 1.19 |
-| hold | 4 | 1069096 | 2721 | 2.54 |
-| power | 1 | 65019 | 380 | 5.85 |
-| sens | 2 | 120018 | 227 | 1.89 |
-| startup | 1 | 30014 | 30 | 0.98 |
-| system | 3 | 1574204 | 3979 | 2.53 |
-| trip | 30 | 102779 | 75 | 0.73 |
-| wake | 1 | 1164 | 1 | 0.75 |
+| clamp | 6 | 134535 | 160 | 1.19 |
+| hold | 4 | 1068569 | 2755 | 2.58 |
+| pce | 32 | 2321861 | 5013 | 2.16 |
+| power | 1 | 65019 | 422 | 6.50 |
+| rect | 6 | 109044 | 125 | 1.15 |
+| sens | 6 | 360054 | 742 | 2.06 |
+| startup | 3 | 90042 | 105 | 1.16 |
+| system | 7 | 3126420 | 8121 | 2.60 |
+| trip | 30 | 102779 | 87 | 0.85 |
+| wake | 3 | 3442 | 3 | 0.83 |
 
-A whole-circuit run (system) costs about 22 CPU minutes for 12 us, against the 8 minutes that the
+A whole-circuit run (system) costs about 19 CPU minutes for 12 us, against the 8 minutes that the
 plan budgets, although its state logic already runs in d_cosim (the transistor FSM made a step 4.6
 times dearer) and its decks keep trtol at 7. Eight such runs (function_tt, function_corners at
 three corners and two VSTOREs, and the planted fault) take most of the CI run, which therefore
-runs well above its 30-minute aim.
+runs at about an hour against its 30-minute aim, inside the 120-minute limit.
 
 ## Repository
 

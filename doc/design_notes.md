@@ -8,6 +8,7 @@ Failures met while building the first cut at tt, each with its cause and the fix
 - **The clamp ate the four-stage setting.** Once the clamp held T6, the idle pair (stages 5 and 6) pumped about 19 uA through it at -10 dBm, four times the output current, and four stages reached only 9.9 % PCE. No four-stage crossover existed. A transmission gate between T4 and the input of stage 5 now opens in four stages, so the idle pair floats and the clamp carries only leakage. Four-stage PCE rose to 27 % at -10 dBm and T6 stays at 2.8 V at 0 dBm.
 - **Floating idle pair read as harvested power.** With the pair released, a preset of T6 above VSTORE drained through the clamp for microseconds and showed as a steady 2 % PCE in four stages down to -22 dBm, which hid the low crossover. The idle pair is now preset at VSTORE with no step across it, which brought the -22 dBm point to -0.7 %, the same draw as the other settings.
 - **L-match sharper than the settings.** A 25 fF change at the RF node moved three-stage PCE at -10 dBm from 32 % to 27 %. Each setting matches best where its input resistance meets the match, and the pinned amplitudes of 6, 4 and 3 stages put those powers only 1 to 2 dB apart, so the crossovers sit about 1.1 dB apart whatever the tuning. The match was retuned (72 nH, 0.17 pF) so that the crossovers lie near -12.6 and -11.5 dBm, above the -14 dBm window of the whole-circuit run.
+- **VMAX sags below VSTORE at slow_cold in four stages (open).** In the clamp bench at 0 dBm VMAX peaks at 1.66 V with VSTORE at 2.0 V and at 2.06 V with VSTORE at 2.4 V, because T6 then sits within a threshold of VSTORE and neither device of max_select's cross-coupled pair conducts (signoff sim clamp --corner slow_cold, 2026-12-23). The hv tap switches' gates then sit below their sources. Not analysed yet.
 
 ## Monitor
 
@@ -47,3 +48,4 @@ Failures met while building the first cut at tt, each with its cause and the fix
 - **.ic on a port node is ignored.** A preset named through the subcircuit that only passes a net on (xdut.xcore.xchain.t3) is not a node; the taps are named at rect_core's level.
 - **Batch ngspice simulated twice.** A deck with a .tran line, netlist .meas lines and run in its control section was simulated a second time after the control section, with slightly different figures. Such decks end their control section with quit.
 - **Parameters inside .control.** Braces are not evaluated in .control, so windows that depend on parameters are netlist .meas lines.
+- **The whole-circuit run at slow_cold and VSTORE 1.6 V stops at its operating point (open).** Gmin and source stepping fail, ngspice's transient fallback leaves the operating point unconverged (IBIAS at 2.0 V above a 1.6 V VSTORE, chain nodes near 0 V despite their presets), and d_cosim then reports too many analog and event alternations at CS, so function_corners has no value there (CI run of 2026-12-23; the same with the compliance diode's series resistance restored, run by hand). The first CI run timed out on the same case. Not fixed yet; the row is pending for its misses at 1.6 and 2.4 V anyway.
