@@ -31,8 +31,8 @@ the typical corner. Corners, mismatch closure, the drawn core and the Verilog-A 
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (no layout is drawn yet). All come
-from one run, **CI**: `.ci/run` on a clean clone of commit 382075c with an empty HOME, 2026-12-23,
+Every figure is from the schematic with estimated wire loads (no layout is drawn yet). All but
+the slow_cold and fast_hot trip figures come from one run, **CI**: `.ci/run` on a clean clone of commit 382075c with an empty HOME, 2026-12-23,
 which ran `signoff run signoff/harvester.toml` at every corner of each row. The trip rows at
 slow_cold and fast_hot, which CI runs at tt only, come from **A**: `signoff sim
 signoff/harvester.toml trip --corner CORNER` on the same circuit and day.
@@ -76,7 +76,7 @@ Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`). The k
 |---|---|
 | `make sim` | builds the FSM and runs the whole-circuit bench at tt, printing the stage count at the end of each 3 us window (`stages_w1` to `stages_w4`) |
 | `make test` | runs pytest, then `signoff run signoff/harvester.toml` |
-| `make thresholds` | typical PCE sweeps and crossovers, writes `benches/thresholds.inc` and `results/` (about two CPU hours, not part of CI) |
+| `make thresholds` | typical PCE sweeps and crossovers, writes `benches/thresholds.inc` and `results/` (the full sweep of 2026-12-22/23 took 108 minutes on seven cores; not part of CI) |
 | `.ci/run` | what CI runs: installs, builds from source, `make test`, then prints the CPU table and `signoff/pending` |
 
 ## Pins
