@@ -2,9 +2,9 @@
 
 * INPUT FOLLOWERS
 * Gates only, so neither VMON nor the threshold carries DC current. The 5 nA thresholds lie up to VSTORE
-* and the 500 nA ones down to about 0.9 V, so the input range runs from 0.6 V to VSTORE at both biases
-* (tt, trip within 5 mV in a DC sweep): the followers drop a large Vgs and the common-gate pair a small
-* one. Each sink takes four times the common-gate current, so a follower's current, and its Vgs, moves
+* and the 500 nA ones down to about 0.9 V: the followers drop a large Vgs and the common-gate pair a
+* small one, and in a DC sweep at tt the trip error stays within 5.3 mV from 0.9 V to VSTORE - 0.25 V
+* at both biases (11 to 23 mV with the threshold 50 mV above VSTORE). Each sink takes four times the common-gate current, so a follower's current, and its Vgs, moves
 * little when xgateb takes more.
 xfollowp VA INP VSTORE VSS sg13_hv_nmos w=10u l=2u ng=2     $ W/L 5: a large Vgs keeps CG below VSTORE up to INP = VSTORE, 20 um2 for matching
 xfollown VB INN VSTORE VSS sg13_hv_nmos w=10u l=2u ng=2     $ as xfollowp
@@ -13,7 +13,7 @@ xsinkb VB NB VSS VSS sg13_hv_nmos w=2u l=4u                 $ as xsinka
 
 * COMMON-GATE PAIR
 * The right branch current is mirrored to Y and compared there with a copy of the left branch current.
-* INP above VSTORE pulls VA and CG up to VSTORE, which turns xgateb fully on and still reads as above.
+* INP above VSTORE still reads as above (wake bench: VMON 2.20 V against 1.83 V at VSTORE 2.0 V).
 xgatea CG CG VA VSS sg13_hv_nmos w=48u l=2u ng=8           $ W/L 24, a small Vgs for headroom at the top of the range, L = 2 um against DIBL
 xgateb CM CG VB VSS sg13_hv_nmos w=48u l=2u ng=8           $ as xgatea
 xloada CG PBIAS VSTORE VSTORE sg13_hv_pmos w=2u l=4u        $ half of xpdiode, a quarter unit

@@ -10,7 +10,7 @@ xchold1 O1 VSS cap_cmim w=8.16u l=8.16u           ; 0.1 pF
 xd3 M2 M2 O1 M2 sg13_lv_pmos w=4u l=0.13u ng=2
 xd4 VMON VMON M2 VMON sg13_lv_pmos w=4u l=0.13u ng=2
 xcpump2 M2 RF cap_cmim w=10u l=10u
-xchold VMON VSS cap_cmim w=8.16u l=8.16u          ; 0.1 pF hold: with 1.9 MOhm in six stages at 500 nA VMON settles in about 0.3 us, and in 20 us at 5 nA
+xchold VMON VSS cap_cmim w=8.16u l=8.16u          ; 0.1 pF hold: with 1.9 MOhm in six stages at 500 nA VMON settles in about 0.5 us, and in about 20 us at 5 nA
 
 * BLEED
 * Every device is a copy of the bias master. The main chain holds the RF amplitude near VSTORE/2N
