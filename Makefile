@@ -8,9 +8,9 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 
 .DELETE_ON_ERROR:
-.PHONY: all rtl cosim sim test thresholds clean
+.PHONY: all rtl cosim stress sim test thresholds monitor5n crossings clean
 
-all: rtl cosim
+all: rtl cosim stress
 
 # STAGE FSM
 rtl: $(BUILD)/stage_fsm.spice
@@ -51,8 +51,36 @@ $(BUILD)/stage_fsm_flat.v: $(BUILD)/stage_fsm.v
 $(BUILD)/stage_fsm_cosim: benches/stage_fsm_cosim.v $(BUILD)/stage_fsm_flat.v
 	iverilog -o $@ $^
 
+# STRESS BENCH MEASURES
+# The device list follows the circuits, so the include is remade whenever one of them changes.
+stress: $(BUILD)/stress.inc
+
+$(BUILD)/stress.inc: tools/stress.py tools/analog.py benches/stress.sp signoff/harvester.toml $(wildcard spice/*.spice) | $(BUILD)
+	$(PYTHON) -m tools.stress measures -o $@
+
 $(BUILD):
 	mkdir -p $@
+
+# RECTIFIER CORE LAYOUT
+# The kit's PCells need KLayout's Python module, which $PYTHON_EXE has.
+.PHONY: layout extracted
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/layout/rect_core.gds
+
+$(BUILD)/layout/rect_core.gds: layout/rect_core.py
+	$(PYTHON_EXE) layout/rect_core.py $@
+
+# EXTRACTED CORE
+# Magic writes every finger as a device of its own, which made a step of the core five times
+# dearer. The fingers are joined into multi-finger devices, as the kit models its PCells.
+extracted: $(BUILD)/extracted/rect_core_merged.spice
+
+$(BUILD)/extracted/rect_core.spice: $(BUILD)/layout/rect_core.gds spice/rect_core.spice
+	signoff extract signoff/harvester.toml rect_core
+
+$(BUILD)/extracted/rect_core_merged.spice: $(BUILD)/extracted/rect_core.spice tools/merge_fingers.py
+	$(PYTHON) -m tools.merge_fingers $< -o $@
 
 # SIMULATION AND SIGN-OFF
 sim: all
@@ -63,9 +91,26 @@ test: all
 	signoff run signoff/harvester.toml
 
 # A fresh folder each time: the sweep keeps each point's result there, to resume after an interruption.
-thresholds:
+thresholds: $(BUILD)/extracted/rect_core_merged.spice
 	rm -rf $(BUILD)/thresholds
-	$(PYTHON) -m tools.thresholds
+	$(PYTHON) -m tools.thresholds --core $<
+
+# RECORDED RUNS, OUTSIDE CI
+# VMON at 5 nA and 0, 27 and 70 C against the 5 nA pair of make thresholds.
+monitor5n: $(BUILD)/extracted/rect_core_merged.spice
+	rm -rf $(BUILD)/monitor_5n
+	$(PYTHON) -m tools.monitor_5n --core $<
+
+# Each block's shortest bench at the crossings of the specification's ranges.
+crossings: all $(BUILD)/extracted/rect_core_merged.spice
+	rm -rf $(BUILD)/crossings
+	$(PYTHON) -m tools.crossings
 
 clean:
 	rm -rf $(BUILD)/stage_fsm* $(BUILD)/signoff
+
+# STOCK ORFS RUN OF STAGE FSM
+.PHONY: flow
+
+flow:
+	bash flow/run.sh

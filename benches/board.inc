@@ -10,9 +10,12 @@ rsource EMF PORT 50
 * L-match from 50 Ohm up to the rectifier input. The inductor loss is its series
 * resistance at Q = 30, 868 MHz.
 .subckt lmatch PORT RF VSS
-lseries PORT COIL 72n
-rcoil COIL RF {2*3.14159265*868e6*72n/30}
-cshunt RF VSS 0.17p   ; with about 0.3 pF of rectifier input, resonates 72 nH
+* 67 nH and 0.24 pF put the six-to-four crossover near -13 dBm at VSTORE 1.6 V, a dB above the
+* -14 dBm of the whole-circuit run; the peak PCE in three stages at -10 dBm is about 2 points higher
+* at 72 nH and 0.23 pF, where that crossover fell to -14.2 dBm.
+lseries PORT COIL 67n
+rcoil COIL RF {2*3.14159265*868e6*67n/30}
+cshunt RF VSS 0.24p
 .ends lmatch
 
 * MCU bias current, fed from VSTORE. With the macro's input blocked the current

@@ -25,17 +25,21 @@ ven4 EN4_DRIVE 0 0
 ren4 EN4_DRIVE EN4 1k
 ven3 EN3_DRIVE 0 0
 ren3 EN3_DRIVE EN3 1k
+ves ES_DRIVE 0 0
+res ES_DRIVE ES 1k
+veg EG_DRIVE 0 0
+reg EG_DRIVE EG 1k
 vthsel THSEL_DRIVE 0 0
 rthsel THSEL_DRIVE THSEL 1k
 vpd PD_DRIVE 0 0
 rpd PD_DRIVE PD 1k
 
 * MACRO
-xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 THSEL VMON CS harvester_analog
+xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 ES EG THSEL VMON CS harvester_analog
 
 * PRESETS
 * Equal steps along the six-stage chain, and the hold node near its -14 dBm level.
-.ic v(xdut.xcore.xchain.n1)={vstore/6}
+.ic v(xdut.n1)={vstore/6}
 .ic v(xdut.xcore.xchain.n2)={2*vstore/6}
 .ic v(xdut.xcore.t3)={3*vstore/6}
 .ic v(xdut.xcore.xchain.b3)={3*vstore/6}
@@ -45,6 +49,10 @@ xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 THSEL VMON CS harvester_
 .ic v(xdut.xcore.t6)={vstore}
 .ic v(xdut.vmax)={vstore}
 .ic v(vmon)=1.4
+
+* The kit's MOS models get no gmin, so at slow_cold the chain of off diodes failed its operating
+* point without a 100 GOhm shunt at every node.
+.option rshunt=1e11
 
 .tran 20p 1.2u 0 20p
 

@@ -2,9 +2,9 @@
 
 `timescale 1ns/1ps
 
-module stage_fsm_cosim (CLK, RST_N, PD, CS, EN6, EN4, EN3, THSEL, STAGES_1, STAGES_0);
+module stage_fsm_cosim (CLK, RST_N, PD, CS, EN6, EN4, EN3, ES, EG, THSEL, STAGES_1, STAGES_0);
     input  wire CLK, RST_N, PD, CS;
-    output wire EN6, EN4, EN3, THSEL, STAGES_1, STAGES_0;
+    output wire EN6, EN4, EN3, ES, EG, THSEL, STAGES_1, STAGES_0;
 
     stage_fsm core (
         .CLK    (CLK),
@@ -14,6 +14,8 @@ module stage_fsm_cosim (CLK, RST_N, PD, CS, EN6, EN4, EN3, THSEL, STAGES_1, STAG
         .EN6    (EN6),
         .EN4    (EN4),
         .EN3    (EN3),
+        .ES     (ES),
+        .EG     (EG),
         .THSEL  (THSEL),
         .STAGES ({STAGES_1, STAGES_0})
     );

@@ -31,12 +31,16 @@ vpd PD_DRIVE 0 0
 rpd PD_DRIVE PD 1k
 
 * MACRO
-xana RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 THSEL VMON CS harvester_analog
-xfsm CLK RST_N PD CS EN6 EN4 EN3 THSEL STAGES_1 STAGES_0 VDD 0 stage_fsm_cosim
+xana RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 ES EG THSEL VMON CS harvester_analog
+xfsm CLK RST_N PD CS EN6 EN4 EN3 ES EG THSEL STAGES_1 STAGES_0 VDD 0 stage_fsm_cosim
+
+* The kit's MOS models get no gmin, so at slow_cold the chain of off diodes failed its operating
+* point without a 100 GOhm shunt at every node.
+.option rshunt=1e11
 
 * PRESETS
 * Six-stage chain at equal steps, VMAX at VSTORE, hold node near its level at the first power.
-.ic v(xana.xcore.xchain.n1)={vstore/6}
+.ic v(xana.n1)={vstore/6}
 .ic v(xana.xcore.xchain.n2)={2*vstore/6}
 .ic v(xana.xcore.t3)={3*vstore/6}
 .ic v(xana.xcore.xchain.b3)={3*vstore/6}

@@ -8,9 +8,4 @@
 xupper MID MID T6 MID sg13_hv_pmos w=600u l=0.4u ng=60          ; T6 3.26 V at 0 dBm, four stages, VSTORE 2.4 V
 xlower VSTORE VSTORE MID VSTORE sg13_hv_pmos w=600u l=0.4u ng=60 ; same as xupper
 
-* WIRE LOADS
-cwell_mid MID VSS 95f        ; xupper n-well, 11 x 49 um: 550 um2 and 120 um of edge
-cwell_vstore VSTORE VSS 95f  ; xlower n-well, same outline
-cwire_mid MID VSS 3f
-
 .ends clamp

@@ -13,11 +13,4 @@ xd2 OUT OUT MID OUT sg13_lv_pmos w=24u l=0.13u ng=12 ; same as xd1
 xcpump MID RF cap_cmim w=18.26u l=18.26u  ; 0.5 pF, twice the size gained under 0.1 point
 xchold OUT VSS cap_cmim w=12.91u l=12.91u ; 0.25 pF, twice the size gained under 0.1 point
 
-* WIRE LOADS
-cplate_rf RF VSS 4f     ; pump cap bottom plate: 333 um2 at 7 aF/um2 plus fringe
-cwell_mid MID VSS 11f   ; xd1 n-well: 20 um2 at 70 aF/um2 plus 20.5 um at 0.47 fF/um
-cwell_out OUT VSS 11f   ; xd2 n-well, same outline
-cwire_mid MID VSS 2f
-cwire_out OUT VSS 2f
-
 .ends dickson_stage

@@ -4,12 +4,13 @@
 .include comparator.spice
 .include thr_mux.spice
 .include level_shift.spice
+.include split_drive.spice
 
-.subckt harvester_analog RF VSTORE VDD VSS IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 THSEL VMON CS
+.subckt harvester_analog RF VSTORE VDD VSS IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 ES EG THSEL VMON CS
 
 * RECTIFIERS
-xcore RF VSTORE VMAX E6H E6HB E4H E4HB E3H E3HB VSS rect_core
-xmon RF VMON NB E4H E3H VSS monitor
+xcore RF VSTORE VMAX N1 E6HB E4H E4HB SPLITH E3HB EGH VSS rect_core
+xmon RF VMON NB N1 E4H E4HB E3H E3HB VSS monitor
 
 * T6 TAP ENABLE
 * The T6 switch is on in six and in three stages.
@@ -19,6 +20,9 @@ xtap6 E6 EN6 EN3 VDD VSS sg13g2_or2_1
 xls6 E6 E6H E6HB VDD VMAX VSS level_shift
 xls4 EN4 E4H E4HB VDD VMAX VSS level_shift
 xls3 EN3 E3H E3HB VDD VMAX VSS level_shift
+xlss ES ESH ESHB VDD VMAX VSS level_shift
+xlsg EG EGH EGHB VDD VMAX VSS level_shift
+xsplit ESHB EGH SPLITH VMAX VSS split_drive
 xlssel THSEL SEL SELB VDD VMAX VSS level_shift
 xlspd PD PDH PDHB VDD VMAX VSS level_shift
 

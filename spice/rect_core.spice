@@ -3,10 +3,10 @@
 .include clamp.spice
 .include max_select.spice
 
-.subckt rect_core RF VSTORE VMAX E6H E6HB E4H E4HB E3H E3HB VSS
+.subckt rect_core RF VSTORE VMAX N1 E6HB E4H E4HB E3H E3HB EGH VSS
 
 * CHAIN
-xchain RF T3 T4 T6 E3H E4H E4HB VSS dickson6
+xchain RF N1 T3 T4 T6 E3H EGH E4H E4HB VSS dickson6
 
 * TAPS
 xtap3 T3 VSTORE E3HB VMAX tap_switch

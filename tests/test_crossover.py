@@ -80,32 +80,69 @@ def test_nothing_harvests_fails():
         crossover_dbm(PRF, np.full_like(PRF, -1.0), np.full_like(PRF, -0.5))
 
 
-def test_mid_level_with_a_positive_jump():
+def test_mid_level_between_entering_four_and_reaching_hi():
     # Six reads 20 mV under LO at the low crossover and rises 60 mV per dB: it reaches LO at
-    # -12 + 1/3 dB, and the band to the high crossover at -11 dBm has its middle at -11.5 + 1/6.
+    # -12 + 1/3 dB. Four reads 1.25 V at the high crossover against HI at 1.31 V and rises
+    # 80 mV per dB: it reaches HI at -11 + 0.75 dB. The middle is -11.458 dBm.
     from tools.crossover import mid_level_dbm
-    assert mid_level_dbm(-12.0, -11.0, 1.18, 1.16, 1.22) == pytest.approx((-12 + 1 / 3 - 11) / 2)
+    found = mid_level_dbm(-12.0, -11.0, 1.18, 1.31, (1.16, 1.22), (1.17, 1.25))
+    assert found == pytest.approx((-12 + 1 / 3 - 11 + 0.75) / 2)
 
 
-def test_mid_level_with_a_negative_jump_starts_at_the_low_crossover():
+def test_mid_level_with_six_above_lo_starts_below_the_low_crossover():
     from tools.crossover import mid_level_dbm
-    assert mid_level_dbm(-12.0, -11.0, 1.18, 1.20, 1.26) == pytest.approx(-11.5)
+    # Six already 30 mV above LO: it leaves 0.5 dB below the low crossover.
+    found = mid_level_dbm(-12.0, -11.0, 1.18, 1.25, (1.21, 1.27), (1.17, 1.25))
+    assert found == pytest.approx((-12.5 - 11.0) / 2)
 
 
 def test_mid_level_order_of_crossovers():
     from tools.crossover import mid_level_dbm
     with pytest.raises(CrossoverError, match="not above"):
-        mid_level_dbm(-11.0, -12.0, 1.18, 1.16, 1.22)
+        mid_level_dbm(-11.0, -12.0, 1.18, 1.3, (1.16, 1.22), (1.17, 1.25))
 
 
 def test_mid_level_empty_band():
     from tools.crossover import mid_level_dbm
-    # 100 mV under LO at 60 mV per dB needs 1.67 dB, more than the 1 dB band.
-    with pytest.raises(CrossoverError, match="above the high crossover"):
-        mid_level_dbm(-12.0, -11.0, 1.26, 1.16, 1.22)
+    # Six needs 200 mV at 60 mV per dB (3.3 dB) to reach LO; four reaches HI 0.5 dB above the high crossover.
+    with pytest.raises(CrossoverError, match="already reach HI"):
+        mid_level_dbm(-12.0, -11.0, 1.36, 1.29, (1.16, 1.22), (1.17, 1.25))
 
 
-def test_mid_level_falling_six_fails():
+@pytest.mark.parametrize("six, four, name", [((1.22, 1.16), (1.17, 1.25), "six"), ((1.16, 1.22), (1.25, 1.17), "four")])
+def test_mid_level_falling_vmon_fails(six, four, name):
     from tools.crossover import mid_level_dbm
-    with pytest.raises(CrossoverError, match="does not rise"):
-        mid_level_dbm(-12.0, -11.0, 1.18, 1.22, 1.16)
+    with pytest.raises(CrossoverError, match=f"in {name} stages does not rise"):
+        mid_level_dbm(-12.0, -11.0, 1.18, 1.3, six, four)
+
+
+VMON = {("low", 6): 1.100, ("low", 4): 1.120, ("low", 3): 1.200,
+        ("high", 6): 1.150, ("high", 4): 1.190, ("high", 3): 1.250}
+
+
+def test_decision_levels_known_case():
+    from tools.crossover import decision_levels
+    found, failures = decision_levels(VMON)
+    assert found["lo"] == pytest.approx(1.120) and found["hi"] == pytest.approx(1.250)
+    assert found["jump_low"] == pytest.approx(0.020) and found["jump_high"] == pytest.approx(0.060)
+    assert found["spacing"] == pytest.approx(0.130)
+    assert failures == []
+
+
+def test_decision_levels_negative_jump_fails():
+    from tools.crossover import decision_levels
+    _, failures = decision_levels(VMON | {("low", 6): 1.130})
+    assert len(failures) == 1 and "low jump of -10.0 mV" in failures[0]
+
+
+def test_decision_levels_jump_beyond_spacing_fails():
+    from tools.crossover import decision_levels
+    # Six 150 mV under four at the low crossover, against a spacing of 130 mV.
+    _, failures = decision_levels(VMON | {("low", 6): 0.970})
+    assert len(failures) == 1 and "low jump of 150.0 mV" in failures[0] and "130.0 mV" in failures[0]
+
+
+def test_decision_levels_high_jump_checked_separately():
+    from tools.crossover import decision_levels
+    _, failures = decision_levels(VMON | {("high", 4): 1.260})
+    assert len(failures) == 1 and "high jump of -10.0 mV" in failures[0]

@@ -75,3 +75,35 @@ def test_main_reads_the_run_file(tmp_path, capsys):
     assert stages.main(["hold", "--folder", str(tmp_path)]) == 0
     assert "changes = 0\nstages_end = 4\n" in capsys.readouterr().out
     assert stages.main(["system", "--folder", str(tmp_path)]) == 1
+
+
+def wake_columns(changes_at=()):
+    time = np.linspace(0, 80e-6, 16001)
+    pd = np.where(time < 10e-6, VDD, 0.0)
+    period = 30.52e-6
+    clk = np.where(((time - 11e-6) % period < period / 2) & (time >= 11e-6), VDD, 0.0)
+    counts = [6] + [4] * len(changes_at)
+    high, low = levels(time, counts, [0, *changes_at])
+    vmon = 1.0 + 0.2 * np.exp(-np.clip(time - 10e-6, 0, None) / 2e-6) * (time > 10e-6) + 0.2 * (time <= 10e-6)
+    return {"time": time, "v(stages_1)": high, "v(stages_0)": low, "v(vdd)": np.full_like(time, VDD), "v(clk)": clk,
+            "v(pd)": pd, "v(vmon)": vmon, "v(vth_lo)": np.full_like(time, 1.05)}
+
+
+def test_wake_stays_at_six_and_reads_vmon_at_the_first_used_sample():
+    count, last, margin = stages.after_power_down(wake_columns())
+    assert (count, last) == (0, 6)
+    # The first used sample is the falling edge after the second rising edge: 11 + 30.52 + 15.26 us.
+    sample = 11e-6 + 30.52e-6 + 15.26e-6
+    assert margin == pytest.approx(1.0 + 0.2 * np.exp(-(sample - 10e-6) / 2e-6) - 1.05, abs=2e-4)
+
+
+def test_wake_counts_a_visit_to_four():
+    count, last, _ = stages.after_power_down(wake_columns(changes_at=(72e-6,)))
+    assert (count, last) == (1, 4)
+
+
+def test_wake_without_pd_falling_fails():
+    columns = wake_columns()
+    columns["v(pd)"] = np.full_like(columns["time"], VDD)
+    with pytest.raises(waves.WaveError, match="falling crossing"):
+        stages.after_power_down(columns)

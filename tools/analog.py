@@ -8,23 +8,33 @@ from pathlib import Path
 from tools import waves
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ("spice/dickson6.spice", "spice/rect_core.spice", "spice/harvester_analog.spice")
+PARENTS = ("spice/harvester_analog.spice",)
 RF_HZ = 868e6
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
-# EN6, EN4, EN3, THSEL of each FSM state
-STATES = {"S6": (1, 0, 0, 0), "S4H": (0, 1, 0, 1), "S3": (0, 0, 1, 1), "S4L": (0, 1, 0, 0)}
+# EN6, EN4, EN3, ES, EG, THSEL of each FSM state, once its switches have settled
+STATES = {"S6": (1, 0, 0, 0, 0, 0), "S4H": (0, 1, 0, 0, 0, 1), "S3": (0, 0, 1, 1, 1, 1), "S4L": (0, 1, 0, 0, 0, 0)}
 STAGES = {"S6": 6, "S4H": 4, "S4L": 4, "S3": 3}
 SETTLED_STATE = {6: "S6", 4: "S4L", 3: "S3"}
+
+
+# The kit's MOS models are OSDI devices, which get no gmin, so the chain's off diodes leave its nodes
+# without a DC path. At slow_cold the operating point then failed and ngspice's transient fallback
+# dropped the presets. A 100 GOhm shunt at every node (10 pA per volt) lets it converge.
+SHUNT = ".option rshunt=1e11"
 
 
 class RunError(Exception):
     """ngspice failed, or a run gave nothing to measure."""
 
 
+def strip_includes(text):
+    return re.sub(r"(?im)^\.include\s.*$", "", text)
+
+
 def parents():
     """The levels above the leaf cells without their .include lines, for decks that take the leaves from a netlist."""
-    return "\n".join(re.sub(r"(?im)^\.include\s.*$", "", (ROOT / name).read_text()) for name in PARENTS)
+    return "\n".join(strip_includes((ROOT / name).read_text()) for name in PARENTS)
 
 
 def presets(stages, vstore):
@@ -45,9 +55,15 @@ def presets(stages, vstore):
     levels["b5"] = levels["t4"]
     below = {"xs1": 0.0, "xs2": levels["n1"], "xs3": levels["n2"], "xs4": levels["b3"], "xs5": levels["b5"], "xs6": levels["n5"]}
     above = {"xs1": "n1", "xs2": "n2", "xs3": "t3", "xs4": "t4", "xs5": "n5", "xs6": "t6"}
-    # Taps are ports of dickson6, so they carry rect_core's names; VMAX is harvester_analog's.
-    found = {f"xdut.xcore.{node}" if node in ("t3", "t4", "t6") else f"xdut.xcore.xchain.{node}": volts
-             for node, volts in levels.items()}
+    # Taps are ports of dickson6, so they carry rect_core's names; N1 and VMAX are harvester_analog's.
+    found = {}
+    for node, volts in levels.items():
+        if node == "n1":
+            found["xdut.n1"] = volts
+        elif node in ("t3", "t4", "t6"):
+            found[f"xdut.xcore.{node}"] = volts
+        else:
+            found[f"xdut.xcore.xchain.{node}"] = volts
     for stage, low in below.items():
         found[f"xdut.xcore.xchain.{stage}.mid"] = (low + levels[above[stage]]) / 2
     found["xdut.vmax"] = max(vstore, levels["t6"])
@@ -61,24 +77,24 @@ def harvester_deck(models, cells, state, prf_dbm, vstore, vdd, ibias, lo, hi, st
     models and cells are lines that load the kit and the circuit; lo and hi are threshold voltages or
     parameter expressions.
     """
-    en6, en4, en3, thsel = STATES[state]
+    en6, en4, en3, es, eg, thsel = STATES[state]
     vectors = " ".join(("v(vstore)", "i(vstore)", "v(vdd)", "i(vdd)", "v(vmon)", "v(cs)", *extra_save))
     lines = [f"* harvester_analog in {state}, {prf_dbm:g} dBm, bias {ibias}", *models, *cells,
              f".include {board or ROOT / 'benches/board.inc'}",
              f".param prf_dbm={prf_dbm} vstore={vstore} vdd={vdd}",
              "xsource PORT 0 rf_source prf_dbm={prf_dbm}",
              "xmatch PORT RF 0 lmatch",
-             "xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 THSEL VMON CS harvester_analog",
+             "xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 ES EG THSEL VMON CS harvester_analog",
              "vstore VSTORE 0 {vstore}",
              "vdd VDD 0 {vdd}",
              f"xbias VSTORE IBIAS bias_source ibias={ibias}",
              f"vlo LO_DRIVE 0 {lo}", "rlo LO_DRIVE VTH_LO 10k",
              f"vhi HI_DRIVE 0 {hi}", "rhi HI_DRIVE VTH_HI 10k"]
-    for name, level in (("en6", en6), ("en4", en4), ("en3", en3), ("thsel", thsel), ("pd", 0)):
+    for name, level in (("en6", en6), ("en4", en4), ("en3", en3), ("es", es), ("eg", eg), ("thsel", thsel), ("pd", 0)):
         lines += [f"v{name} {name.upper()}_DRIVE 0 {{{level}*vdd}}", f"r{name} {name.upper()}_DRIVE {name.upper()} 1k"]
     start = presets(STAGES[state], vstore) | {"vmon": vmon_start}
-    lines += [".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in start.items()),
-              ".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
+    lines += [SHUNT, ".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in start.items()),
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
               f"tran {step_s:g} {stop_s:g} 0 {step_s:g}", f"wrdata {output} {vectors}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -53,21 +53,46 @@ def value_at(prf_dbm, curve, at_dbm):
     return float(np.interp(at_dbm, prf, values))
 
 
-def mid_level_dbm(low_dbm, high_dbm, lo_v, six_at_low_v, six_at_high_v):
-    """Middle of the band where four stages are both best and reached from six, in dBm.
+def mid_level_dbm(low_dbm, high_dbm, lo_v, hi_v, six_v, four_v):
+    """Middle of the band in which the code reaches four stages from six and holds them, in dBm.
 
-    Four stages are best between the low and the high crossover. Coming from six, the code leaves
-    only once VMON in six stages reaches LO (VMON in four at the low crossover), which a positive
-    jump puts above the low crossover; VMON in six is taken as linear in dBm between its values at
-    the two crossovers. Coming back down from three is not part of this band. A band that is empty
-    (six reaches LO only above the high crossover) is an error.
+    six_v and four_v are (VMON at the low crossover, VMON at the high crossover) in those settings,
+    taken as linear in dBm between the crossovers and beyond. Coming from six, the code leaves once
+    VMON in six reaches LO; in four it moves on to three once VMON in four reaches HI. An empty band
+    is an error.
     """
     if not high_dbm > low_dbm:
         raise CrossoverError(f"the high crossover {high_dbm:g} dBm is not above the low one {low_dbm:g} dBm")
-    slope = (six_at_high_v - six_at_low_v) / (high_dbm - low_dbm)
-    if not slope > 0:
-        raise CrossoverError("VMON in six stages does not rise from the low crossover to the high one")
-    enter = max(low_dbm, low_dbm + (lo_v - six_at_low_v) / slope)
-    if not enter < high_dbm:
-        raise CrossoverError(f"six stages reach LO only at {enter:.2f} dBm, above the high crossover {high_dbm:.2f} dBm")
-    return (enter + high_dbm) / 2
+    span = high_dbm - low_dbm
+    six_slope, four_slope = (six_v[1] - six_v[0]) / span, (four_v[1] - four_v[0]) / span
+    for name, slope in (("six", six_slope), ("four", four_slope)):
+        if not slope > 0:
+            raise CrossoverError(f"VMON in {name} stages does not rise from the low crossover to the high one")
+    enter = low_dbm + (lo_v - six_v[0]) / six_slope
+    leave = high_dbm + (hi_v - four_v[1]) / four_slope
+    if not enter < leave:
+        raise CrossoverError(f"six stages reach LO at {enter:.2f} dBm, where four stages already reach HI ({leave:.2f} dBm)")
+    return (enter + leave) / 2
+
+
+def decision_levels(vmon):
+    """Thresholds, jumps and spacing from VMON at the two crossovers in each setting.
+
+    vmon maps (crossover, stages) to VMON, crossover being "low" or "high". LO is VMON in four
+    stages at the low crossover and HI VMON in three stages at the high one, so decisions on falling
+    power are exact and those on rising power come late by the jumps. A jump is the rise of VMON
+    from the setting with more stages to the one with fewer at its crossover. Returns the levels
+    and the list of failures: a jump must be positive (otherwise the code cycles) and below the
+    threshold spacing (otherwise a change of setting carries VMON past the other threshold).
+    """
+    found = {"lo": vmon[("low", 4)], "hi": vmon[("high", 3)],
+             "jump_low": vmon[("low", 4)] - vmon[("low", 6)],
+             "jump_high": vmon[("high", 3)] - vmon[("high", 4)]}
+    found["spacing"] = found["hi"] - found["lo"]
+    failures = []
+    for name in ("low", "high"):
+        jump = found[f"jump_{name}"]
+        if not 0 < jump < found["spacing"]:
+            failures.append(f"the {name} jump of {jump * 1e3:.1f} mV is not between 0 and the spacing of "
+                            f"{found['spacing'] * 1e3:.1f} mV")
+    return found, failures

@@ -10,8 +10,10 @@ from tools import analog, pce, waves
 # Next state for CS = 0 and CS = 1
 NEXT = {"S6": ("S6", "S4H"), "S4H": ("S4L", "S3"), "S3": ("S4L", "S3"), "S4L": ("S6", "S4H")}
 
-DECISION_S = 1.6e-6  # 500 nA: the hold node settles with about 0.15 us
-PCE_S = 1.2e-6
+DECISION_S = 2e-6  # 500 nA: the hold node settles within a few hundred ns
+DECISION_STEP_S = 50e-12  # as in make thresholds and the whole-circuit bench, whose levels it compares with
+PCE_S = (1.2e-6, 2.4e-6)  # the longer run only where the shorter one has not settled to SETTLED_PCT
+SETTLED_PCT = 1.0
 VECTORS = ("v(vstore)", "i(vstore)", "v(vdd)", "i(vdd)", "v(vmon)", "v(cs)")
 
 
@@ -32,15 +34,16 @@ class Bench:
                        f".include {analog.ROOT / 'benches/thresholds.inc'}"]
         self.decisions = {}
 
-    def simulate(self, name, state, ibias, pair, stop_s):
+    def simulate(self, name, state, ibias, pair, stop_s, step_s=20e-12):
         text = analog.harvester_deck(self.models, [], state, self.prf_dbm, self.vstore, self.vdd, ibias,
-                                     f"{{vth_lo_{pair}}}", f"{{vth_hi_{pair}}}", stop_s, f"{name}.txt", 0.45 * self.vstore)
+                                     f"{{vth_lo_{pair}}}", f"{{vth_hi_{pair}}}", stop_s, f"{name}.txt", 0.45 * self.vstore,
+                                     step_s=step_s)
         return analog.run(self.folder, name, text, *VECTORS)
 
     def cs(self, state):
         """CS of a state at 500 nA at the end of its run, with VMON's drift there in mV/us."""
         if state not in self.decisions:
-            columns = self.simulate(f"decide_{state}", state, "500n", "500n", DECISION_S)
+            columns = self.simulate(f"decide_{state}", state, "500n", "500n", DECISION_S, DECISION_STEP_S)
             time, vmon, cs = columns["time"], columns["v(vmon)"], columns["v(cs)"]
             end = time[-1]
             level = waves.window_mean(time, cs, end - 50e-9, end)
@@ -51,7 +54,10 @@ class Bench:
         return self.decisions[state][0]
 
     def efficiency(self, stages):
-        found = pce.harvest(self.simulate(f"pce_{stages}", analog.SETTLED_STATE[stages], "5n", "5n", PCE_S))
+        for stop_s in PCE_S:
+            found = pce.harvest(self.simulate(f"pce_{stages}_{stop_s * 1e6:g}us", analog.SETTLED_STATE[stages], "5n", "5n", stop_s))
+            if abs(found.drift_pct) < SETTLED_PCT:
+                break
         return pce.pce_pct(found.power_w, self.prf_dbm), found.drift_pct
 
 
@@ -96,7 +102,8 @@ def main():
     print(f"pce6_pct = {results[6][0]:.5g}")
     print(f"gain_pts = {results[picked][0] - results[6][0]:.5g}")
     print(f"vmon_drift = {max(abs(drift) for _, drift, _ in bench.decisions.values()):.4g}")
-    print(f"pout_drift_pct = {max(abs(drift) for _, drift in results.values()):.4g}")
+    print(f"pce_drift_pct = {abs(results[picked][1]):.4g}")
+    print(f"pce6_drift_pct = {abs(results[6][1]):.4g}")
     return 0
 
 

@@ -54,9 +54,26 @@ def changes(columns, first_edge=FIRST_COUNTED_EDGE):
     return sum(1 for before, after in zip(settled, settled[1:]) if before != after), settled[-1]
 
 
+def after_power_down(columns):
+    """Changes of the stage count after PD falls, and VMON less LO at the first falling clock edge that the
+    FSM may use (the one after the second rising edge that follows PD), in volts."""
+    time, vdd = columns["time"], float(np.median(columns["v(vdd)"]))
+    released = waves.crossing(time, columns["v(pd)"], vdd / 2, rising=False)
+    edge = released
+    for _ in range(2):
+        edge = waves.crossing(time, columns["v(clk)"], vdd / 2, rising=True, after=edge + 1e-12)
+    sample = waves.crossing(time, columns["v(clk)"], vdd / 2, rising=False, after=edge + 1e-12)
+    counts = [decode(s1, s0, vdd) for s1, s0 in zip(columns["v(stages_1)"][time > released], columns["v(stages_0)"][time > released])]
+    settled = [count for count in counts if count is not None]
+    if not settled:
+        raise waves.WaveError("no valid stage count after PD falls")
+    margin = float(np.interp(sample, time, columns["v(vmon)"]) - np.interp(sample, time, columns["v(vth_lo)"]))
+    return sum(1 for before, after in zip(settled, settled[1:]) if before != after), settled[-1], margin
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="stage count of a whole-circuit run")
-    parser.add_argument("bench", choices=("system", "hold"))
+    parser.add_argument("bench", choices=("system", "hold", "wake_blank"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--start", type=float, default=0.0, help="start of the first window, s (system)")
     args = parser.parse_args(argv)
@@ -68,6 +85,12 @@ def main(argv=None):
             for index, count in enumerate(found, 1):
                 print(f"stages_w{index} = {count if count is not None else 'nan'}")
             print(f"windows_ok = {matched}")
+        elif args.bench == "wake_blank":
+            columns = waves.read(path, "v(stages_1)", "v(stages_0)", "v(vdd)", "v(clk)", "v(pd)", "v(vmon)", "v(vth_lo)")
+            count, last, margin = after_power_down(columns)
+            print(f"changes = {count}")
+            print(f"stages_end = {last}")
+            print(f"vmon_over_lo_mv = {margin * 1e3:.4g}")
         else:
             columns = waves.read(path, "v(stages_1)", "v(stages_0)", "v(vdd)", "v(clk)", "v(rst_n)")
             count, last = changes(columns)

@@ -24,9 +24,19 @@ MODELS_TT = [f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tec
 MODELS_TT += [f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
               ".option method=gear reltol=1e-4", ".temp 27"]
 CELLS = [f".include {analog.ROOT / 'spice/harvester_analog.spice'}"]
+OUTSIDE_CORE = ("monitor", "bias", "comparator", "thr_mux", "level_shift", "split_drive")
+
+
+def cells_with_core(core):
+    """Lines that load harvester_analog with rect_core taken from an extracted netlist."""
+    lines = [f".include {analog.ROOT / 'spice' / name}.spice" for name in OUTSIDE_CORE]
+    top = (analog.ROOT / "spice/harvester_analog.spice").read_text()
+    return lines + [f".include {Path(core).resolve()}", analog.strip_includes(top)]
 VDD = 1.2
 SWEEP_S = 1.2e-6
-DECISION_S = 1.6e-6
+DECISION_S = 2e-6
+SLOW_S = 10e-6
+SETTLED_MV_PER_US = 2.0
 SETTINGS = (6, 4, 3)
 
 
@@ -63,16 +73,17 @@ def sweep_point(folder, vstore, stages, prf_dbm):
 
 
 @cached
-def vmon(folder, vstore, stages, prf_dbm, ibias):
+def vmon(folder, vstore, stages, prf_dbm, ibias, start_v):
     """Settled VMON of harvester_analog in a setting, and its drift over the run's last 0.4 us in mV/us.
 
-    Six stages bleed a seventh of a copy, so their hold node settles slowest (about 0.5 us at 500 nA)
-    and gets a longer run.
+    At 500 nA the hold node settles within a few hundred ns. At 5 nA it settles with a few us, so
+    the run starts near the level and lasts 10 us. Both use the whole-circuit bench's 50 ps step,
+    since that bench takes its decisions with the 500 nA levels.
     """
     name = f"vmon_{vstore:g}_{stages}_{prf_dbm:.3f}_{ibias}".replace("-", "m")
-    stop = 4e-6 if stages == 6 or ibias != "500n" else DECISION_S
+    stop, step = (DECISION_S, 50e-12) if ibias == "500n" else (SLOW_S, 50e-12)
     text = analog.harvester_deck(MODELS_TT, CELLS, analog.SETTLED_STATE[stages], prf_dbm, vstore, VDD, ibias,
-                                 1.0, 1.5, stop, f"{name}.txt", 0.58 * vstore)
+                                 1.0, 1.5, stop, f"{name}.txt", start_v, step_s=step)
     columns = analog.run(folder, name, text, "v(vmon)")
     time, level = columns["time"], columns["v(vmon)"]
     end = time[-1]
@@ -128,7 +139,11 @@ def main(argv=None):
                         help="read the PCE points from a recorded results/pce_sweep.csv instead of simulating them "
                              "(for a change that leaves the main chain alone); the outputs say so")
     parser.add_argument("--sweep-origin", metavar="TEXT", help="what run made the --sweep-from points, for the outputs")
+    parser.add_argument("--core", metavar="SPICE", help="rect_core from this extracted netlist instead of the schematic")
     args = parser.parse_args(argv)
+    global CELLS
+    if args.core:
+        CELLS = cells_with_core(args.core)
     if args.sweep_from and not args.sweep_origin:
         parser.error("--sweep-from needs --sweep-origin to say what run made the points")
     folder = Path(args.folder).resolve()
@@ -162,48 +177,39 @@ def main(argv=None):
             failures.append(f"VSTORE {vstore:g} V: {error}")
             continue
         rows.append({"vstore_v": vstore, "low_dbm": low, "high_dbm": high})
-    # The hold node settles with tens of microseconds at 5 nA, far beyond a run of the whole circuit.
-    # The monitor's diodes stay in weak inversion up to the 500 nA bias, so VMON falls by the same step
-    # for every decade of bleed: the 5 nA level is the 500 nA level plus twice the step from 500 to
-    # 50 nA, measured in four stages at the low crossover.
-    jobs = [(vstore, name, stages, row[f"{name}_dbm"]) for row in rows for vstore in [row["vstore_v"]]
-            for name in ("low", "high") for stages in SETTINGS]
-    fast = parallel(args.jobs, vmon, [(folder, vstore, stages, prf, "500n") for vstore, _, stages, prf in jobs])
-    slower = parallel(args.jobs, vmon, [(folder, row["vstore_v"], 4, row["low_dbm"], "50n") for row in rows])
-    for row, (level, drift) in zip(rows, slower):
-        row["vmon_low_4_50n"], row["drift_low_4_50n"] = level, drift
-    for (vstore, name, stages, _), (level, drift) in zip(jobs, fast):
-        row = next(row for row in rows if row["vstore_v"] == vstore)
-        row[f"vmon_{name}_{stages}_500n"], row[f"drift_{name}_{stages}_500n"] = level, drift
+    # Both biases are simulated: the 500 nA levels serve the whole-circuit bench and the pce bench's
+    # decision, the 5 nA levels the product. The 5 nA runs start 0.75 V above the 500 nA level, about
+    # where they settled in the runs of 2026-12-23, which shortens their settling.
+    jobs = [(row["vstore_v"], name, stages, row[f"{name}_dbm"]) for row in rows for name in ("low", "high") for stages in SETTINGS]
+    fast = parallel(args.jobs, vmon, [(folder, vstore, stages, prf, "500n", 0.55 * vstore) for vstore, _, stages, prf in jobs])
+    slow = parallel(args.jobs, vmon, [(folder, vstore, stages, prf, "5n", level + 0.75)
+                                      for (vstore, _, stages, prf), (level, _) in zip(jobs, fast)])
+    for bias, found in (("500n", fast), ("5n", slow)):
+        for (vstore, name, stages, _), (level, drift) in zip(jobs, found):
+            row = next(row for row in rows if row["vstore_v"] == vstore)
+            row[f"vmon_{name}_{stages}_{bias}"], row[f"drift_{name}_{stages}_{bias}"] = level, drift
+            if abs(drift) > SETTLED_MV_PER_US:
+                failures.append(f"VSTORE {vstore:g} V, {bias}: VMON in {stages} stages at the {name} crossover still "
+                                f"moves {drift:.2f} mV/us at the end of its run")
+
+    # THRESHOLDS AND JUMP CHECK
     for row in rows:
-        row["decade_v"] = row["vmon_low_4_50n"] - row["vmon_low_4_500n"]
-        for name in ("low", "high"):
-            for stages in SETTINGS:
-                row[f"vmon_{name}_{stages}_5n"] = row[f"vmon_{name}_{stages}_500n"] + 2 * row["decade_v"]
+        for bias in ("5n", "500n"):
+            levels, found = crossover.decision_levels({(name, stages): row[f"vmon_{name}_{stages}_{bias}"]
+                                                       for name in ("low", "high") for stages in SETTINGS})
+            for key, value in levels.items():
+                row[f"{key}_{bias}"] = value
+            failures += [f"VSTORE {row['vstore_v']:g} V, {bias}: {failure}" for failure in found]
 
     # MID LEVEL OF THE WHOLE-CIRCUIT BENCH (500 nA)
-    # The middle of the band where four stages are best and reached from six, from the same curves.
     for row in rows:
         try:
-            row["mid_500n_dbm"] = crossover.mid_level_dbm(row["low_dbm"], row["high_dbm"], row["vmon_low_4_500n"],
-                                                          row["vmon_low_6_500n"], row["vmon_high_6_500n"])
+            row["mid_500n_dbm"] = crossover.mid_level_dbm(
+                row["low_dbm"], row["high_dbm"], row["lo_500n"], row["hi_500n"],
+                (row["vmon_low_6_500n"], row["vmon_high_6_500n"]), (row["vmon_low_4_500n"], row["vmon_high_4_500n"]))
         except crossover.CrossoverError as error:
             failures.append(f"VSTORE {row['vstore_v']:g} V, mid level: {error}")
             row["mid_500n_dbm"] = (row["low_dbm"] + row["high_dbm"]) / 2
-
-    # JUMP CHECK
-    # Thresholds are VMON in four stages at each crossover; six stages must not read above LO, nor three
-    # below HI, by more than the spacing, or the code skips a setting.
-    for row in rows:
-        for bias in ("5n", "500n"):
-            spacing = row[f"vmon_high_4_{bias}"] - row[f"vmon_low_4_{bias}"]
-            row[f"spacing_{bias}"] = spacing
-            row[f"jump_low_{bias}"] = row[f"vmon_low_4_{bias}"] - row[f"vmon_low_6_{bias}"]
-            row[f"jump_high_{bias}"] = row[f"vmon_high_3_{bias}"] - row[f"vmon_high_4_{bias}"]
-            for name in ("low", "high"):
-                if not abs(row[f"jump_{name}_{bias}"]) < spacing:
-                    failures.append(f"VSTORE {row['vstore_v']:g} V, {bias}: the {name} jump of {row[f'jump_{name}_{bias}']:.3f} V "
-                                    f"is not below the spacing of {spacing:.3f} V")
 
     write_results(rows, powers, swept, args, source, failures)
     for failure in failures:
@@ -227,12 +233,13 @@ def write_results(rows, powers, swept, args, source, failures):
                 table.writerow({key: f"{value:.5g}" for key, value in row.items()})
         vstores = [row["vstore_v"] for row in rows]
         lines = [f"* Generated by tools/thresholds.py ({command}) on {stamp}. Do not edit.",
-                 "* Thresholds are VMON in four stages at the typical crossovers, linear in VSTORE."]
+                 "* LO is VMON in four stages at the typical low crossover and HI VMON in three stages at the high one,",
+                 "* each linear in VSTORE."]
         if source:
             lines.append(f"* {source}.")
         for bias in ("5n", "500n"):
-            for name, key in (("lo", "low"), ("hi", "high")):
-                offset, slope = fit_line(vstores, [row[f"vmon_{key}_4_{bias}"] for row in rows])
+            for name in ("lo", "hi"):
+                offset, slope = fit_line(vstores, [row[f"{name}_{bias}"] for row in rows])
                 lines.append(f".param vth_{name}_{bias}={{{offset:.4f}+{slope:.4f}*vstore}}")
         for name, values in (("prf_low_dbm", [row["low_dbm"] for row in rows]),
                              ("prf_high_dbm", [row["high_dbm"] for row in rows])):

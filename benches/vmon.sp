@@ -1,0 +1,66 @@
+VMON of the macro in four stages at 500 nA, for the mismatch record of the thresholds
+
+.include ../spice/harvester_analog.spice
+.include board.inc
+.include thresholds.inc
+
+* POWER AT A CROSSOVER
+.param prf_at={crossover == 1 ? prf_low_dbm : prf_high_dbm}
+
+* RF PORT
+xsource PORT 0 rf_source prf_dbm={prf_at}
+xmatch PORT RF 0 lmatch
+
+* SUPPLIES AND BIAS
+vstore VSTORE 0 {vstore}
+vdd VDD 0 {vdd}
+xbias VSTORE IBIAS bias_source ibias=500n
+
+* FOUR-STAGE CODE
+vlo LO_DRIVE 0 {vth_lo_500n}
+rlo LO_DRIVE VTH_LO 10k
+vhi HI_DRIVE 0 {vth_hi_500n}
+rhi HI_DRIVE VTH_HI 10k
+ven6 EN6_DRIVE 0 0
+ren6 EN6_DRIVE EN6 1k
+ven4 EN4_DRIVE 0 {vdd}
+ren4 EN4_DRIVE EN4 1k
+ven3 EN3_DRIVE 0 0
+ren3 EN3_DRIVE EN3 1k
+ves ES_DRIVE 0 0
+res ES_DRIVE ES 1k
+veg EG_DRIVE 0 0
+reg EG_DRIVE EG 1k
+vthsel THSEL_DRIVE 0 0
+rthsel THSEL_DRIVE THSEL 1k
+vpd PD_DRIVE 0 0
+rpd PD_DRIVE PD 1k
+
+* MACRO
+xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 ES EG THSEL VMON CS harvester_analog
+
+* PRESETS
+* Four active stages step VSTORE/4; the idle pair sits at VSTORE with no step across it.
+.ic v(xdut.n1)={vstore/4} v(xdut.xcore.xchain.n2)={vstore/2} v(xdut.xcore.t3)={3*vstore/4}
++ v(xdut.xcore.xchain.b3)={3*vstore/4} v(xdut.xcore.t4)={vstore} v(xdut.xcore.xchain.b5)={vstore}
++ v(xdut.xcore.xchain.n5)={vstore} v(xdut.xcore.t6)={vstore} v(xdut.vmax)={vstore} v(vmon)={0.55*vstore}
+
+* The kit's MOS models get no gmin, so at slow_cold the chain of off diodes failed its operating
+* point without a 100 GOhm shunt at every node.
+.option rshunt=1e11
+
+* Same step as the whole-circuit bench, which takes its decisions against these levels.
+.tran 50p 2u 0 50p
+
+.meas tran vmon_v avg v(vmon) from=1.8u to=2u
+.meas tran vmon_early avg v(vmon) from=1.4u to=1.6u
+
+.control
+run
+let drift_mv = 1000*(vmon_v - vmon_early)
+echo "VMON moved $&drift_mv mV between 1.5 and 1.9 us"
+rusage all
+quit
+.endc
+
+.end

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut at tt, each with its cause and the fix. Figures are from schematic runs at tt, VSTORE 2.0 V, unless a note says otherwise.
+Failures met while building the macro, each with its cause and the fix. Figures are from schematic runs at tt, VSTORE 2.0 V, unless a note says otherwise. The notes under "Corners and the drawn core" come from the second round of work, after the first cut met function_tt.
 
 ## Rectifier core
 
@@ -8,7 +8,7 @@ Failures met while building the first cut at tt, each with its cause and the fix
 - **The clamp ate the four-stage setting.** Once the clamp held T6, the idle pair (stages 5 and 6) pumped about 19 uA through it at -10 dBm, four times the output current, and four stages reached only 9.9 % PCE. No four-stage crossover existed. A transmission gate between T4 and the input of stage 5 now opens in four stages, so the idle pair floats and the clamp carries only leakage. Four-stage PCE rose to 27 % at -10 dBm and T6 stays at 2.8 V at 0 dBm.
 - **Floating idle pair read as harvested power.** With the pair released, a preset of T6 above VSTORE drained through the clamp for microseconds and showed as a steady 2 % PCE in four stages down to -22 dBm, which hid the low crossover. The idle pair is now preset at VSTORE with no step across it, which brought the -22 dBm point to -0.7 %, the same draw as the other settings.
 - **L-match sharper than the settings.** A 25 fF change at the RF node moved three-stage PCE at -10 dBm from 32 % to 27 %. Each setting matches best where its input resistance meets the match, and the pinned amplitudes of 6, 4 and 3 stages put those powers only 1 to 2 dB apart, so the crossovers sit about 1.1 dB apart whatever the tuning. The match was retuned (72 nH, 0.17 pF) so that the crossovers lie near -12.6 and -11.5 dBm, above the -14 dBm window of the whole-circuit run.
-- **VMAX sags below VSTORE at slow_cold in four stages (open).** In the clamp bench at 0 dBm VMAX peaks at 1.66 V with VSTORE at 2.0 V and at 2.06 V with VSTORE at 2.4 V, because T6 then sits within a threshold of VSTORE and neither device of max_select's cross-coupled pair conducts (signoff sim clamp --corner slow_cold, 2026-12-23). The hv tap switches' gates then sit below their sources. Not analysed yet.
+- **VMAX sags below VSTORE at slow_cold in four stages.** In the clamp bench at 0 dBm VMAX peaked at 1.66 V with VSTORE at 2.0 V and at 2.06 V with VSTORE at 2.4 V (signoff sim clamp --corner slow_cold, 2026-12-23). See "VMAX started below its preset" below for the cause.
 
 ## Monitor
 
@@ -49,3 +49,14 @@ Failures met while building the first cut at tt, each with its cause and the fix
 - **Batch ngspice simulated twice.** A deck with a .tran line, netlist .meas lines and run in its control section was simulated a second time after the control section, with slightly different figures. Such decks end their control section with quit.
 - **Parameters inside .control.** Braces are not evaluated in .control, so windows that depend on parameters are netlist .meas lines.
 - **The whole-circuit run at slow_cold and VSTORE 1.6 V stops at its operating point (open).** Gmin and source stepping fail, ngspice's transient fallback leaves the operating point unconverged (IBIAS at 2.0 V above a 1.6 V VSTORE, chain nodes near 0 V despite their presets), and d_cosim then reports too many analog and event alternations at CS, so function_corners has no value there (CI run of 2026-12-23; the same with the compliance diode's series resistance restored, run by hand). The first CI run timed out on the same case. Not fixed yet; the row is pending for its misses at 1.6 and 2.4 V anyway.
+
+## Corners and the drawn core
+
+- **Operating points failed at slow_cold.** Every deck with the Dickson chain failed its operating point at slow_cold (gmin and source stepping failed), and ngspice's transient fallback then dropped the presets: in a four-stage run at VSTORE 1.6 V, N1 started at 5 mV against a 0.4 V preset and VMAX at 1.258 V against 1.6 V. We bisected it to the chain itself: two plain stages with RF off fail at ss, at 27 C and at 0 C, and one stage converges; the log shows NaN node voltages. The kit's MOS models are OSDI devices, which get no gmin, so the off diodes leave the chain's nodes with no DC path. .ic, .nodeset, more iterations, a larger gmin and KLU did not help. A 100 GOhm shunt at every node (.option rshunt=1e11, 10 pA per volt) made every setting converge at every corner (18 operating points, three settings at VSTORE 1.6 and 2.4 V); 1 TOhm was not enough. The harvesting and whole-circuit decks set it; the power, trip and wake decks, which converge without it, do not, because the shunts would add tens of pA per node to the measured draw.
+- **VMAX started below its preset.** The slow_cold case of VMAX sagging in four stages (design review D6) came from that failed operating point: VMAX was 1.258 V at t = 0 against its 1.6 V preset, and with T6 within a threshold of VSTORE neither pair device conducts, so it stayed there. Started properly, VMAX tracks T6 from above, but it would still stay low after any event that pulls it down while T6 sits in the pair's dead band. max_select gained an always-on weak pMOS from VSTORE to VMAX, which holds VMAX at VSTORE in that band, and the clamp bench now prints VMAX's shortfall in every setting (vmax_hold).
+- **The split and ground switches conducted together.** With one gate line, E3H, the split's pMOS and the ground nMOS both conducted on its slow edge and joined VSTORE to VSS, and B3 was pulled to 0 V under a charged stage 4 (design review D3). The FSM now passes for one clock through a state with both open, and the ground switch has its own level shifter (EG). Reset and PD clear the FSM's flops at once, so in S3 both lines would still fall together; split_drive lets the split close only once EGH has fallen below an hv nMOS threshold.
+- **Magic extracts every finger.** The drawn core came back with 291 MOS devices against 25 in the schematic, and a run of the core alone took 90 s against 13 s with the fingers joined (same deck, tt). tools/merge_fingers.py joins the fingers of each device into one multi-finger device, as the kit models its PCells, and keeps all of Magic's capacitance; the sign-off configurations simulate that netlist. The two netlists tune alike: swept against the L-match's shunt capacitor, the core alone peaks at 29.0 % (Magic's netlist, 0.23 pF) and 29.5 % (joined, 0.26 pF) at -10 dBm in three stages, so joining the fingers moves the RF node by about 20 fF.
+- **The drawn core detuned the match.** With the wire-load estimates replaced by the extraction, the core alone gave 14.7 % at -10 dBm behind the old 0.17 pF shunt, and the macro 19.8 % in three stages. Swept from 0.14 to 0.32 pF (scratch runs, tt), the macro peaks at 0.23 pF in three stages at -10 dBm (29.5 %), in six at -14 dBm (14.2 %) and in four at -12 dBm (22.0 %), and falls by 4 to 5 points 30 fF either side. The shunt is now 0.23 pF.
+- **Long monitor diodes track the chain poorly.** At 0.13 um one monitor diode leaks 6.9 nA at ff and 70 C, against a six-stage bleed of 0.7 nA at 5 nA in the first cut (design review D2). Longer diodes leak less (0.58 nA at 0.5 um, 0.80 nA at 0.35 um), but their threshold moves less over the corners than the chain's 0.13 um diodes do, so VMON follows the corner. At VSTORE 1.6 V and 500 nA, LO read 6 mV higher at slow_cold than at tt with 0.13 um diodes, 146 mV with 0.35 um, 166 mV with 0.5 um and 218 mV with 1 um (scratch runs at the typical crossovers). We took 0.35 um with two bias copies of bleed (10 nA at 5 nA), the shortest length whose leakage stays under a tenth of the smallest bleed.
+- **Equal bleeds leave a positive low jump once N1 lifts six stages.** With the monitor's ground on N1 in six stages and the same bleed in six and four, the low jump read +16, +21 and +23 mV at VSTORE 1.6, 2.0 and 2.4 V (tt, 500 nA, 0.35 um diodes, scratch runs), so the six-stage bleed needs no step of its own. The high jump keeps its VSTORE term (+66 and +179 mV at 1.6 and 2.4 V with half a copy more in three stages); HI is read in three stages, which takes it as hysteresis on rising power.
+- **The rect bench could not see inside the drawn core.** Its ammeters sat between the T3 switch or the clamp and VSTORE, inside rect_core, which is now an extracted netlist. The bench and its two printed rows were removed; R1 stays covered by tracking_gain_m6dbm and the recorded run in results/r1_tapped_three_stage.txt.
