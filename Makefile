@@ -10,7 +10,7 @@ CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 .DELETE_ON_ERROR:
 .PHONY: all rtl cosim stress sim test thresholds monitor5n crossings clean
 
-all: rtl cosim stress
+all: rtl cosim stress layout extracted
 
 # STAGE FSM
 rtl: $(BUILD)/stage_fsm.spice
@@ -76,8 +76,10 @@ $(BUILD)/layout/rect_core.gds: layout/rect_core.py
 # dearer. The fingers are joined into multi-finger devices, as the kit models its PCells.
 extracted: $(BUILD)/extracted/rect_core_merged.spice
 
+# core_netlist is emptied so that signoff extract writes Magic's netlist rather than asking for the
+# joined one, which is made from it in the next step.
 $(BUILD)/extracted/rect_core.spice: $(BUILD)/layout/rect_core.gds spice/rect_core.spice
-	signoff extract signoff/harvester.toml rect_core
+	signoff extract signoff/core.toml rect_core -D core_netlist=
 
 $(BUILD)/extracted/rect_core_merged.spice: $(BUILD)/extracted/rect_core.spice tools/merge_fingers.py
 	$(PYTHON) -m tools.merge_fingers $< -o $@
@@ -86,9 +88,10 @@ $(BUILD)/extracted/rect_core_merged.spice: $(BUILD)/extracted/rect_core.spice to
 sim: all
 	signoff sim signoff/harvester.toml system --corner tt --at vstore=2.0
 
+# Both configurations always run, so a failure in the first still leaves the second's report.
 test: all
 	$(PYTHON) -m pytest -q
-	signoff run signoff/harvester.toml
+	status=0; signoff run signoff/harvester.toml || status=1; signoff run signoff/core.toml || status=1; exit $$status
 
 # A fresh folder each time: the sweep keeps each point's result there, to resume after an interruption.
 thresholds: $(BUILD)/extracted/rect_core_merged.spice
@@ -107,7 +110,7 @@ crossings: all $(BUILD)/extracted/rect_core_merged.spice
 	$(PYTHON) -m tools.crossings
 
 clean:
-	rm -rf $(BUILD)/stage_fsm* $(BUILD)/signoff
+	rm -rf $(BUILD)/stage_fsm* $(BUILD)/signoff $(BUILD)/layout $(BUILD)/extracted $(BUILD)/stress.inc $(BUILD)/flow
 
 # STOCK ORFS RUN OF STAGE FSM
 .PHONY: flow

@@ -128,3 +128,140 @@ Second review
      - A transmission gate opens between T4 and stage 5 in four stages, so the idle pair floats
        and the clamp carries only leakage. The clamp row runs at 2.0 and 2.4 V at every corner.
      - clamp_0dbm
+
+Review of the first cut
+-----------------------
+
+The first cut (every block as transistors, function_tt met) was read against the specification
+with its netlists, benches and recorded runs, and some of the findings were checked with short
+schematic runs. The fixes below were then reviewed once more by reading (next table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The six-to-four jump grows as VSTORE/6 while the switched bleed removes a fixed step, so
+       function_corners misses at VSTORE 1.6 V (cycling between six and four) and 2.4 V (a skip
+       from six to three).
+     - high
+     - In six stages the monitor's lowest diode returns to the chain's node N1, and the bleed is
+       equal in six and four stages, which leaves a low jump of +16 to +23 mV from 1.6 to 2.4 V
+       (tt, 500 nA). The four-to-three jump keeps its VSTORE term, so HI is now VMON in three
+       stages at the high crossover: decisions on falling power are exact, those on rising power
+       come late by the jumps, and a skip would need the low jump to exceed the four-stage spacing
+       plus the high jump. make thresholds checks that both jumps lie between 0 and HI - LO.
+     - make thresholds (results/thresholds.csv); function_corners; hold
+   * - D2
+     - Monitor diode leakage (6.9 nA for one 0.13 um diode at ff and 70 C) against a 0.71 nA
+       six-stage bleed at 5 nA; every decision bench runs at 500 nA.
+     - high
+     - The diodes are 0.35 um long (0.80 nA at ff and 70 C) and the smallest bleed is two bias
+       copies, 10 nA at 5 nA. make thresholds simulates the 5 nA levels instead of extrapolating
+       them, and make monitor5n runs the monitor with the chain at 5 nA at 0, 27 and 70 C.
+     - make thresholds; results/monitor_5n.md
+   * - D3
+     - Four to three stages at VSTORE 2.4 V: the ground switch pulls B3 to 0 V under a charged
+       stage 4 (2.81 V across an lv diode), and with one gate line the split and ground switch
+       conduct together and join VSTORE to VSS.
+     - high
+     - Separate split (ES) and ground (EG) lines. On the way into three stages the FSM holds one
+       clock with both open, so B3 follows the upper half down; on the way out the ground opens
+       and the split closes onto T3 at VSTORE for one clock before the taps swap. split_drive lets
+       the split close only once EGH has fallen, which also covers reset and PD in S3.
+     - stress rows (stress bench, case 64346)
+   * - D4
+     - Lightly loaded lv diodes at 0 dBm: the monitor's diodes see about twice the RF amplitude,
+       and the released idle pair swings widely.
+     - medium
+     - Measured at every corner by the stress bench; see signoff/pending for what is still above
+       1.5 V.
+     - stress rows (cases 6, 4, 3)
+   * - D5
+     - After PD the first decision sees an unbled VMON (0.71 nA into 0.1 pF).
+     - medium
+     - The bleed is now at least two copies in every setting (10 nA at 5 nA), and the FSM's
+       blanking (BLANK_EDGES, two rising edges) is checked by a recorded run at 5 nA, slow_cold,
+       1 dB below the low crossover.
+     - results/wake_blank.txt
+   * - D6
+     - VMAX sags below VSTORE at slow_cold in four stages.
+     - medium
+     - The recorded case came from a failed operating point that dropped VMAX's preset
+       (design_notes.md). max_select gained an always-on weak pMOS from VSTORE to VMAX for the
+       pair's dead band.
+     - vmax_hold (clamp bench, every setting and corner)
+   * - D7
+     - The whole-circuit run at slow_cold and VSTORE 1.6 V stops at its operating point.
+     - medium
+     - The chain's OSDI diodes get no gmin; the decks with the chain set rshunt=1e11, with which
+       every setting converged at every corner.
+     - function_corners prints a figure at every corner
+   * - D8
+     - A whole-circuit run costs about 19 CPU minutes against 8 planned, and CI runs near an hour.
+     - medium
+     - See the README's CPU table; the drawn core is simulated with its fingers joined (a core step
+       seven times cheaper than Magic's netlist).
+     - .ci/run's wall time and CPU table
+
+Review of the decision-path change
+----------------------------------
+
+The scheme above (D1, D3, D5 to D7) was given, with the specification, the plan and the first
+cut's files, to a reviewer who had no part in it, who worked cases through it by reading only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - Whole bias copies leave no count that gives both hysteresis and a mid level for the
+       whole-circuit bench: the band between six reaching LO and four reaching the old HI closes at
+       2.0 and 2.4 V.
+     - high
+     - With the N1 ground the simulated low jump is positive with equal bleeds, and the mid level
+       is placed in the band where four stages are reached from six and held, up to where VMON in
+       four reaches HI. The counts were taken from simulated jumps, not from the arithmetic lift.
+     - make thresholds (mid level); function_tt; function_corners
+   * - E2
+     - The 5 nA check repeated the 500 nA one, since both came from the same extrapolation, and
+       the scheme had dropped the longer monitor diodes.
+     - high
+     - The 5 nA levels are simulated, and the diodes are 0.35 um long.
+     - make thresholds; make monitor5n
+   * - E3
+     - Reset or PD in S3 clears the FSM's flops at once, so the split can close while the ground
+       switch still conducts.
+     - medium
+     - split_drive: the split closes only once EGH is below an hv nMOS threshold.
+     - stress bench, case 64346
+   * - E4
+     - B3 floats below ground in the state between four and three stages, and on the way out the
+       T4 tap closes under a low stage 4.
+     - medium
+     - The way out now closes the split onto T3 for one clock before the taps swap (the first
+       version put 3.6 V across stage 4's output diode). B3 still falls to about -0.86 V on the
+       way in, recorded as b3_min_v by the stress bench.
+     - stress bench, case 64346
+   * - E5
+     - The fixed-code decks drove no EG, so every S3 run would sit in the intermediate state.
+     - low
+     - tools/analog.py and every fixed-code deck drive EN6, EN4, EN3, ES, EG and THSEL.
+     - pce bench; make thresholds
+   * - E6
+     - The high jump's VSTORE term costs PCE above the high crossover at 2.4 V (four stages held
+       where three are better).
+     - low
+     - Accepted: four stages are held up to where VMON in four reaches HI. The datasheet gives the
+       decision levels.
+     - pce bench (stages printed)
