@@ -193,8 +193,9 @@ schematic runs. The fixes below were then reviewed once more by reading (next ta
      - VMAX sags below VSTORE at slow_cold in four stages.
      - medium
      - The recorded case came from a failed operating point that dropped VMAX's preset
-       (design_notes.md). max_select gained an always-on weak pMOS from VSTORE to VMAX for the
-       pair's dead band.
+       (design_notes.md). An always-on weak pMOS from VSTORE to VMAX was tried for the pair's dead
+       band and taken out again: it conducted both ways and failed vmax_startup. With operating
+       points that converge the recorded case does not recur.
      - vmax_hold (clamp bench, every setting and corner)
    * - D7
      - The whole-circuit run at slow_cold and VSTORE 1.6 V stops at its operating point.

@@ -20,7 +20,6 @@ RELEASE_P = {"w": 24, "l": 0.4, "ng": 4}      # dickson6 xreleasep
 TAP = {"w": 20, "l": 0.4, "ng": 4}            # tap_switch xswitch
 CLAMP = {"w": 600, "l": 0.4, "ng": 60}        # clamp xupper, xlower
 PAIR = {"w": 2, "l": 0.4, "ng": 1}            # max_select xfromtap, xfromstore, xtied
-KEEPER = {"w": 0.3, "l": 10, "ng": 1}         # max_select xkeep
 MAX_CAP = 25.82                               # max_select xchold, square
 
 
@@ -390,23 +389,23 @@ to_lane("E4HB", e4hb_x, n_gate)
 to_band(RELEASE_X - 1.1, GROUP_TOP - TIE / 2)
 
 # MAX SELECT
-# Four single-finger devices in one n-well on VMAX: fromstore, fromtap, tied and keeper, with
-# their gates below their sources.
+# Three single-finger devices in one n-well on VMAX: fromstore, fromtap and tied, with their
+# gates below their sources. The well keeps the length it had with a fourth device beside them.
 MAX_X, MAX_Y = 39.7, GROUP_TOP - 5.78
+WELL_END = 19.0
 devices = [Mos(sheet, "pmosHV", size, MAX_X + offset, MAX_Y) for size, offset in
-           ((PAIR, 0.0), (PAIR, 3.0), (PAIR, 6.0), (KEEPER, 9.0))]
+           ((PAIR, 0.0), (PAIR, 3.0), (PAIR, 6.0))]
 for device in devices:
     device.source_bar()
     device.drain_bar()
     device.gate_bar(below=True)
-fromstore, fromtap, tied, keeper = devices
+fromstore, fromtap, tied = devices
 gate_y = MAX_Y - GAP - BAR - GAP - 0.15
 strap = tie(sheet, MAX_X + 0.5, MAX_Y + 3.3, 18.5)
-for device, offset in zip(devices[:3], (0.0, 3.0, 6.0)):
+for device, offset in zip(devices, (0.0, 3.0, 6.0)):
     sheet.box("Metal1", MAX_X + offset + device.polys[0][0], MAX_Y + device.width + GAP + BAR, MAX_X + offset + device.drains[0][1], strap.bottom + 0.01)
-sheet.box("Metal1", strap.right - 0.5, MAX_Y + keeper.width + GAP, strap.right, strap.bottom + 0.01)
-fromstore.box("NWell", -0.62, -0.62, 9.0 + keeper.length + 0.62, strap.top - MAX_Y + 0.09 + 0.62)
-fromstore.box("ThickGateOx", -0.62, -0.62, 9.0 + keeper.length + 0.62, strap.top - MAX_Y + 0.09 + 0.62)
+fromstore.box("NWell", -0.62, -0.62, WELL_END + 0.62, strap.top - MAX_Y + 0.09 + 0.62)
+fromstore.box("ThickGateOx", -0.62, -0.62, WELL_END + 0.62, strap.top - MAX_Y + 0.09 + 0.62)
 guard(sheet, MAX_X - 1.70, MAX_Y - 3.55, MAX_X + 21.38, GROUP_TOP)   # RING_GAP or more from the ThickGateOx
 
 # T6 joins fromstore's gate and fromtap's source
@@ -419,21 +418,18 @@ to_lane("T6", MAX_X + 1.8, gate_y)
 # VSTORE on a Metal2 line under the sources and fromtap's gate
 store_y = MAX_Y - 1.6
 for x, end in ((fromstore.sources[0], MAX_Y - GAP), ((3.0 + fromtap.centres[0] - 0.13, 3.0 + fromtap.centres[0] + 0.13), gate_y),
-               ((6.0 + tied.sources[0][0], 6.0 + tied.sources[0][1]), MAX_Y - GAP),
-               ((9.0 + keeper.sources[0][0], 9.0 + keeper.sources[0][1]), MAX_Y - GAP)):
+               ((6.0 + tied.sources[0][0], 6.0 + tied.sources[0][1]), MAX_Y - GAP)):
     sheet.box("Metal1", MAX_X + x[0], store_y - 0.11, MAX_X + x[1], end)
     sheet.via("Metal1", "Metal2", MAX_X + (x[0] + x[1]) / 2, store_y)
 sheet.box("Metal2", MAX_X, store_y - 0.1, MAX_X + 10.65, store_y + 0.1)
 sheet.via("Metal2", "Metal3", MAX_X + 10.3, store_y, 2, 1)
 to_lane("VSTORE", MAX_X + 10.3, store_y)
 
-# tied gate (E6HB) out to the right, keeper gate down to the ring (VSS)
+# tied gate (E6HB) out to the right
 tied_x = MAX_X + 7.9
 sheet.box("Metal1", MAX_X + 6.0 + tied.centres[0] - 0.13, gate_y - 0.13, tied_x + 0.35, gate_y + 0.13)
 sheet.drop(tied_x, gate_y)
 to_lane("E6HB", tied_x, gate_y)
-keeper_x = MAX_X + 9.0 + keeper.centres[0]
-sheet.box("Metal1", keeper_x - 0.13, MAX_Y - 2.9, keeper_x + 0.13, gate_y + 0.13)
 
 # VMAX: the n-well tie up to its lane and, through TopMetal1, to the hold capacitor
 sheet.drop(MAX_X + 17.5, strap.center().y)

@@ -9,12 +9,6 @@ xfromstore VMAX T6 VSTORE VMAX sg13_hv_pmos w=2u l=0.4u   ; same as xfromtap
 * With T6 switched to VSTORE neither pair device conducts, so this one holds VMAX.
 xtied VMAX E6HB VSTORE VMAX sg13_hv_pmos w=2u l=0.4u      ; E6HB is low whenever T6 is tied
 
-* KEEPER
-* In four stages T6 floats with the idle pair and can sit within a threshold of VSTORE, where
-* neither pair device conducts. This always-on device then keeps VMAX at VSTORE, and it is weak
-* enough that xfromtap still lifts VMAX to a higher T6.
-xkeep VMAX VSS VSTORE VMAX sg13_hv_pmos w=0.3u l=10u      ; about 20 nA at 0.1 V, far above VMAX's leakage
-
 * HOLD CAPACITOR
 xchold VMAX VSS cap_cmim w=25.82u l=25.82u   ; 1 pF
 

@@ -53,7 +53,8 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 ## Corners and the drawn core
 
 - **Operating points failed at slow_cold.** Every deck with the Dickson chain failed its operating point at slow_cold (gmin and source stepping failed), and ngspice's transient fallback then dropped the presets: in a four-stage run at VSTORE 1.6 V, N1 started at 5 mV against a 0.4 V preset and VMAX at 1.258 V against 1.6 V. We bisected it to the chain itself: two plain stages with RF off fail at ss, at 27 C and at 0 C, and one stage converges; the log shows NaN node voltages. The kit's MOS models are OSDI devices, which get no gmin, so the off diodes leave the chain's nodes with no DC path. .ic, .nodeset, more iterations, a larger gmin and KLU did not help. A 100 GOhm shunt at every node (.option rshunt=1e11, 10 pA per volt) made every setting converge at every corner (18 operating points, three settings at VSTORE 1.6 and 2.4 V); 1 TOhm was not enough. The harvesting and whole-circuit decks set it; the power, trip and wake decks, which converge without it, do not, because the shunts would add tens of pA per node to the measured draw.
-- **VMAX started below its preset.** The slow_cold case of VMAX sagging in four stages (design review D6) came from that failed operating point: VMAX was 1.258 V at t = 0 against its 1.6 V preset, and with T6 within a threshold of VSTORE neither pair device conducts, so it stayed there. Started properly, VMAX tracks T6 from above, but it would still stay low after any event that pulls it down while T6 sits in the pair's dead band. max_select gained an always-on weak pMOS from VSTORE to VMAX, which holds VMAX at VSTORE in that band, and the clamp bench now prints VMAX's shortfall in every setting (vmax_hold).
+- **VMAX started below its preset.** The slow_cold case of VMAX sagging in four stages (design review D6) came from that failed operating point: VMAX was 1.258 V at t = 0 against its 1.6 V preset, and with T6 within a threshold of VSTORE neither pair device conducts, so it stayed there. Started properly, VMAX tracks T6 from above, but it would still stay low after any event that pulls it down while T6 sits in the pair's dead band. max_select gained an always-on weak pMOS from VSTORE to VMAX for that band, and the clamp bench now prints VMAX's shortfall in every setting (vmax_hold).
+- **The always-on VMAX keeper conducted both ways.** Its gate sat at VSS, so with VMAX above VSTORE the VMAX side became its source with about 2.5 V of gate drive, and it drained VMAX towards VSTORE through a 0.3/10 um channel. vmax_startup, with T6 0.5 V above VSTORE through 100 kOhm, read 141.9 mV at tt and 391.1 mV at slow_cold (CI run of bdd7e46, 2026-12-23). A keeper that conducts only while VMAX is below VSTORE needs a threshold drop or a comparator of its own, so it was taken out of the schematic and the layout. Without it vmax_startup read 1.73 mV at slow_cold, and vmax_hold 0 mV with clamp_0dbm 3.109 V in four stages at 0 dBm, VSTORE 2.4 V, slow_cold (signoff sim startup and clamp --corner slow_cold on a copy of the tree, 2026-12-23). The dead band stays: VMAX is held there only by its 1 pF and by its loads' leakage, which the clamp bench measures in every setting.
 - **The split and ground switches conducted together.** With one gate line, E3H, the split's pMOS and the ground nMOS both conducted on its slow edge and joined VSTORE to VSS, and B3 was pulled to 0 V under a charged stage 4 (design review D3). The FSM now passes for one clock through a state with both open, and the ground switch has its own level shifter (EG). Reset and PD clear the FSM's flops at once, so in S3 both lines would still fall together; split_drive lets the split close only once EGH has fallen below an hv nMOS threshold.
 - **Magic extracts every finger.** The drawn core came back with 291 MOS devices against 25 in the schematic, and a run of the core alone took 90 s against 13 s with the fingers joined (same deck, tt). tools/merge_fingers.py joins the fingers of each device into one multi-finger device, as the kit models its PCells, and keeps all of Magic's capacitance; the sign-off configurations simulate that netlist. The two netlists tune alike: swept against the L-match's shunt capacitor, the core alone peaks at 29.0 % (Magic's netlist, 0.23 pF) and 29.5 % (joined, 0.26 pF) at -10 dBm in three stages, so joining the fingers moves the RF node by about 20 fF.
 - **The drawn core detuned the match.** With the wire-load estimates replaced by the extraction, the core alone gave 14.7 % at -10 dBm behind the old 0.17 pF shunt, and the macro 19.8 % in three stages. Swept from 0.14 to 0.32 pF (scratch runs, tt), the macro peaks at 0.23 pF in three stages at -10 dBm (29.5 %), in six at -14 dBm (14.2 %) and in four at -12 dBm (22.0 %), and falls by 4 to 5 points 30 fF either side. The shunt is now 0.23 pF.
