@@ -37,8 +37,20 @@ def parents():
     return "\n".join(strip_includes((ROOT / name).read_text()) for name in PARENTS)
 
 
-def presets(stages, vstore):
-    """DC estimates of the chain's nodes in a setting: equal steps over the active stages."""
+def core_is_flat(text):
+    """True if rect_core in a netlist is flat (an extraction), false if it instantiates dickson6."""
+    body = re.search(r"(?ims)^\.subckt\s+rect_core\b(.*?)^\.ends", text)
+    if not body:
+        raise RunError("the netlist has no subcircuit rect_core")
+    return not re.search(r"(?im)^x\S*\s.*\bdickson6\s*$", body[1])
+
+
+def presets(stages, vstore, flat=False):
+    """DC estimates of the chain's nodes in a setting: equal steps over the active stages.
+
+    With flat, the nodes inside dickson6 carry the names of a flat extraction (x1.n becomes x1_n):
+    ngspice ignores an .ic on a node that it does not have, with only a warning.
+    """
     if stages == 6:
         levels = {node: step * vstore / 6 for node, step in
                   {"n1": 1, "n2": 2, "t3": 3, "b3": 3, "t4": 4, "n5": 5, "t6": 6}.items()}
@@ -56,6 +68,7 @@ def presets(stages, vstore):
     below = {"xs1": 0.0, "xs2": levels["n1"], "xs3": levels["n2"], "xs4": levels["b3"], "xs5": levels["b5"], "xs6": levels["n5"]}
     above = {"xs1": "n1", "xs2": "n2", "xs3": "t3", "xs4": "t4", "xs5": "n5", "xs6": "t6"}
     # Taps are ports of dickson6, so they carry rect_core's names; N1 and VMAX are harvester_analog's.
+    joint = "_" if flat else "."
     found = {}
     for node, volts in levels.items():
         if node == "n1":
@@ -63,19 +76,19 @@ def presets(stages, vstore):
         elif node in ("t3", "t4", "t6"):
             found[f"xdut.xcore.{node}"] = volts
         else:
-            found[f"xdut.xcore.xchain.{node}"] = volts
+            found[f"xdut.xcore.xchain{joint}{node}"] = volts
     for stage, low in below.items():
-        found[f"xdut.xcore.xchain.{stage}.mid"] = (low + levels[above[stage]]) / 2
+        found[f"xdut.xcore.xchain{joint}{stage}{joint}mid"] = (low + levels[above[stage]]) / 2
     found["xdut.vmax"] = max(vstore, levels["t6"])
     return found
 
 
 def harvester_deck(models, cells, state, prf_dbm, vstore, vdd, ibias, lo, hi, stop_s, output, vmon_start,
-                   step_s=20e-12, extra_save=(), board=None):
+                   step_s=20e-12, extra_save=(), board=None, flat_core=False):
     """One transient of harvester_analog in a fixed state, with the board source and match, from preset nodes.
 
     models and cells are lines that load the kit and the circuit; lo and hi are threshold voltages or
-    parameter expressions.
+    parameter expressions. flat_core names the presets for an extracted rect_core.
     """
     en6, en4, en3, es, eg, thsel = STATES[state]
     vectors = " ".join(("v(vstore)", "i(vstore)", "v(vdd)", "i(vdd)", "v(vmon)", "v(cs)", *extra_save))
@@ -92,7 +105,7 @@ def harvester_deck(models, cells, state, prf_dbm, vstore, vdd, ibias, lo, hi, st
              f"vhi HI_DRIVE 0 {hi}", "rhi HI_DRIVE VTH_HI 10k"]
     for name, level in (("en6", en6), ("en4", en4), ("en3", en3), ("es", es), ("eg", eg), ("thsel", thsel), ("pd", 0)):
         lines += [f"v{name} {name.upper()}_DRIVE 0 {{{level}*vdd}}", f"r{name} {name.upper()}_DRIVE {name.upper()} 1k"]
-    start = presets(STAGES[state], vstore) | {"vmon": vmon_start}
+    start = presets(STAGES[state], vstore, flat_core) | {"vmon": vmon_start}
     lines += [SHUNT, ".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in start.items()),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
               f"tran {step_s:g} {stop_s:g} 0 {step_s:g}", f"wrdata {output} {vectors}", "rusage all", ".endc", ".end"]
@@ -110,4 +123,9 @@ def run(folder, name, text, *names):
     bad = re.search(r"(?im)^\s*error\b.*$|^.*(timestep too small|simulation\(s\) aborted).*$", done.stdout + done.stderr)
     if done.returncode != 0 or bad:
         raise RunError(f"ngspice failed in {name}: {bad[0].strip() if bad else f'exit code {done.returncode}'}; see {log}")
+    # A preset on a node that the netlist does not have is only a warning in ngspice, and the run
+    # would start from its operating point there instead.
+    lost = re.search(r"(?im)^.*IC on non-existent node.*$", done.stdout + done.stderr)
+    if lost:
+        raise RunError(f"a preset of {name} names no node of its netlist: {lost[0].strip()}; see {log}")
     return waves.read(folder / f"{name}.txt", *names)

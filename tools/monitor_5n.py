@@ -25,7 +25,8 @@ def settled_vmon(folder, vstore, stages, prf_dbm, temperature, start_v):
     """VMON over the last 0.2 us of a 5 nA run in a fixed setting, and its drift over the last 0.4 us in mV/us."""
     name = f"mon5n_{vstore:g}_{stages}_{prf_dbm:.3f}_{temperature}".replace("-", "m")
     text = analog.harvester_deck(models(temperature), thresholds.CELLS, analog.SETTLED_STATE[stages], prf_dbm, vstore,
-                                 thresholds.VDD, "5n", 1.0, 1.5, STOP_S, f"{name}.txt", start_v, step_s=50e-12)
+                                 thresholds.VDD, "5n", 1.0, 1.5, STOP_S, f"{name}.txt", start_v, step_s=50e-12,
+                                 flat_core=thresholds.FLAT_CORE)
     columns = analog.run(folder, name, text, "v(vmon)")
     time, level = columns["time"], columns["v(vmon)"]
     last = waves.window_mean(time, level, time[-1] - 0.2e-6, time[-1])
@@ -57,6 +58,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.core:
         thresholds.CELLS = thresholds.cells_with_core(args.core)
+        thresholds.FLAT_CORE = analog.core_is_flat(Path(args.core).read_text())
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     thresholds.spiceinit(folder)

@@ -33,11 +33,12 @@ class Bench:
                        analog.parents(),
                        f".include {analog.ROOT / 'benches/thresholds.inc'}"]
         self.decisions = {}
+        self.flat_core = analog.core_is_flat(Path(settings["netlist"]).read_text())
 
     def simulate(self, name, state, ibias, pair, stop_s, step_s=20e-12):
         text = analog.harvester_deck(self.models, [], state, self.prf_dbm, self.vstore, self.vdd, ibias,
                                      f"{{vth_lo_{pair}}}", f"{{vth_hi_{pair}}}", stop_s, f"{name}.txt", 0.45 * self.vstore,
-                                     step_s=step_s)
+                                     step_s=step_s, flat_core=self.flat_core)
         return analog.run(self.folder, name, text, *VECTORS)
 
     def cs(self, state):

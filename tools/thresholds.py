@@ -25,6 +25,7 @@ MODELS_TT += [f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/lib
               ".option method=gear reltol=1e-4", ".temp 27"]
 CELLS = [f".include {analog.ROOT / 'spice/harvester_analog.spice'}"]
 OUTSIDE_CORE = ("monitor", "bias", "comparator", "thr_mux", "level_shift", "split_drive")
+FLAT_CORE = False  # true once --core takes rect_core from an extraction
 
 
 def cells_with_core(core):
@@ -65,7 +66,7 @@ def sweep_point(folder, vstore, stages, prf_dbm):
     """PCE at 5 nA in one setting."""
     name = f"sweep_{vstore:g}_{stages}_{prf_dbm:g}".replace("-", "m")
     text = analog.harvester_deck(MODELS_TT, CELLS, analog.SETTLED_STATE[stages], prf_dbm, vstore, VDD, "5n",
-                                 1.0, 1.5, SWEEP_S, f"{name}.txt", 0.6 * vstore)
+                                 1.0, 1.5, SWEEP_S, f"{name}.txt", 0.6 * vstore, flat_core=FLAT_CORE)
     columns = analog.run(folder, name, text, "v(vstore)", "i(vstore)", "v(vdd)", "i(vdd)")
     found = pce.harvest(columns)
     (folder / f"{name}.txt").unlink()
@@ -83,7 +84,7 @@ def vmon(folder, vstore, stages, prf_dbm, ibias, start_v):
     name = f"vmon_{vstore:g}_{stages}_{prf_dbm:.3f}_{ibias}".replace("-", "m")
     stop, step = (DECISION_S, 50e-12) if ibias == "500n" else (SLOW_S, 50e-12)
     text = analog.harvester_deck(MODELS_TT, CELLS, analog.SETTLED_STATE[stages], prf_dbm, vstore, VDD, ibias,
-                                 1.0, 1.5, stop, f"{name}.txt", start_v, step_s=step)
+                                 1.0, 1.5, stop, f"{name}.txt", start_v, step_s=step, flat_core=FLAT_CORE)
     columns = analog.run(folder, name, text, "v(vmon)")
     time, level = columns["time"], columns["v(vmon)"]
     end = time[-1]
@@ -140,16 +141,21 @@ def main(argv=None):
                              "(for a change that leaves the main chain alone); the outputs say so")
     parser.add_argument("--sweep-origin", metavar="TEXT", help="what run made the --sweep-from points, for the outputs")
     parser.add_argument("--core", metavar="SPICE", help="rect_core from this extracted netlist instead of the schematic")
+    # The crossovers lie between -14 and -10 dBm over the VSTORE range, so the sweep spans them with
+    # 3 dB or more to spare. Each point costs about three CPU minutes with the extracted core.
+    parser.add_argument("--lowest-dbm", type=float, default=-17.0)
+    parser.add_argument("--highest-dbm", type=float, default=-6.0)
     args = parser.parse_args(argv)
-    global CELLS
+    global CELLS, FLAT_CORE
     if args.core:
         CELLS = cells_with_core(args.core)
+        FLAT_CORE = analog.core_is_flat(Path(args.core).read_text())
     if args.sweep_from and not args.sweep_origin:
         parser.error("--sweep-from needs --sweep-origin to say what run made the points")
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    powers = np.arange(-22.0, 0.5, 1.0)
+    powers = np.arange(args.lowest_dbm, args.highest_dbm + 0.5, 1.0)
     failures = []
 
     # PCE SWEEPS
@@ -220,6 +226,8 @@ def main(argv=None):
 def write_results(rows, powers, swept, args, source, failures):
     stamp = datetime.date.today().isoformat()
     command = "python3 -m tools.thresholds " + " ".join(f"--vstore {v:g}" for v in args.vstore)
+    command += f" --lowest-dbm {args.lowest_dbm:g} --highest-dbm {args.highest_dbm:g}"
+    command += f" --core {args.core}" if args.core else ""
     command = f"{command} --sweep-from {args.sweep_from}" if args.sweep_from else f"make thresholds ({command})"
     if rows:
         names = list(rows[0])
@@ -252,10 +260,10 @@ def write_results(rows, powers, swept, args, source, failures):
         for failure in failures:
             lines.append(f"* failed: {failure}")
         (analog.ROOT / "benches/thresholds.inc").write_text("\n".join(lines) + "\n")
-    plot(powers, swept, args.vstore)
+    plot(powers, swept, args.vstore, "extracted core" if args.core else "schematic")
 
 
-def plot(powers, swept, vstores):
+def plot(powers, swept, vstores, netlist):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -264,7 +272,7 @@ def plot(powers, swept, vstores):
     for axis, vstore in zip(axes[0], vstores):
         for stages in SETTINGS:
             axis.plot(powers, [swept[(vstore, stages, prf)][0] for prf in powers], marker=".", label=f"{stages} stages")
-        axis.set_title(f"VSTORE {vstore:g} V, tt, schematic")
+        axis.set_title(f"VSTORE {vstore:g} V, tt, {netlist}")
         axis.set_xlabel("available power (dBm)")
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("PCE (%)")
