@@ -5,7 +5,9 @@ VMON of the macro in four stages at 500 nA, for the mismatch record of the thres
 .include thresholds.inc
 
 * POWER AT A CROSSOVER
-.param prf_at={crossover == 1 ? prf_low_dbm : prf_high_dbm}
+* offset_db moves the power off the crossover, for VMON's slope in mV per dB.
+.param offset_db=0
+.param prf_at={(crossover == 1 ? prf_low_dbm : prf_high_dbm) + offset_db}
 
 * RF PORT
 xsource PORT 0 rf_source prf_dbm={prf_at}
@@ -49,16 +51,17 @@ xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 ES EG THSEL VMON CS harv
 * point without a 100 GOhm shunt at every node.
 .option rshunt=1e11
 
-* Same step as the whole-circuit bench, which takes its decisions against these levels.
-.tran 50p 2u 0 50p
+* Same step as the whole-circuit bench, which takes its decisions against these levels. With the
+* 0.1 pF hold VMON settles within about 0.5 us at 500 nA; the drift says where it has not.
+.tran 50p 1.2u 0 50p
 
-.meas tran vmon_v avg v(vmon) from=1.8u to=2u
-.meas tran vmon_early avg v(vmon) from=1.4u to=1.6u
+.meas tran vmon_v avg v(vmon) from=1.0u to=1.2u
+.meas tran vmon_early avg v(vmon) from=0.6u to=0.8u
 
 .control
 run
 let drift_mv = 1000*(vmon_v - vmon_early)
-echo "VMON moved $&drift_mv mV between 1.5 and 1.9 us"
+echo "vmon_drift_mv = $&drift_mv"
 rusage all
 quit
 .endc

@@ -1,6 +1,8 @@
 """VMON at the product's 5 nA bias at 0, 27 and 70 C around each crossover, against the 5 nA pair (make monitor5n).
 
-Writes results/monitor_5n.md. Exits non-zero if a run fails or has not settled, after writing what it has.
+The 27 C levels are make thresholds' own 5 nA runs, read from results/thresholds.csv (the same deck at
+the same powers); this tool runs 0 and 70 C. Writes results/monitor_5n.md. Exits non-zero if a run fails
+or has not settled, after writing what it has.
 """
 
 import argparse
@@ -13,7 +15,10 @@ from pathlib import Path
 from tools import analog, crossover, thresholds, waves
 
 TEMPERATURES = (0, 27, 70)
-STOP_S = 10e-6
+RUN_TEMPERATURES = (0, 70)  # 27 C is make thresholds' runs
+# Started at the 27 C level, a run moves by tens of mV; at 5 nA the 0.1 pF hold slews at about
+# 0.1 V/us against its bleed, so 5 us settles it, and the drift check says where it has not.
+STOP_S = 5e-6
 SETTLED_MV_PER_US = 2.0
 
 
@@ -55,6 +60,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--folder", default="build/monitor_5n")
     parser.add_argument("--core", metavar="SPICE", help="rect_core from this extracted netlist instead of the schematic")
+    parser.add_argument("--vstore", type=float, nargs="+", default=[1.6, 2.4],
+                        help="VSTORE values of results/thresholds.csv to run (default: the ends of the range)")
     args = parser.parse_args(argv)
     if args.core:
         thresholds.CELLS = thresholds.cells_with_core(args.core)
@@ -63,11 +70,19 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     thresholds.spiceinit(folder)
     rows = recorded_rows(args.thresholds)
+    missing = [vstore for vstore in args.vstore if vstore not in rows]
+    if missing:
+        raise SystemExit(f"monitor_5n: {args.thresholds} has no row at VSTORE {missing[0]:g} V")
+    rows = {vstore: rows[vstore] for vstore in args.vstore}
 
     # RUNS
     jobs = [(vstore, name, stages, temperature) for vstore in rows for name in ("low", "high")
-            for stages in thresholds.SETTINGS for temperature in TEMPERATURES]
+            for stages in thresholds.SETTINGS for temperature in RUN_TEMPERATURES]
     failures, found = [], {}
+    for vstore, row in rows.items():
+        for name in ("low", "high"):
+            for stages in thresholds.SETTINGS:
+                found[(vstore, name, stages, 27)] = (row[f"vmon_{name}_{stages}_5n"], row[f"drift_{name}_{stages}_5n"])
 
     def one(job):
         vstore, name, stages, temperature = job
@@ -90,8 +105,9 @@ def main(argv=None):
     stamp = datetime.date.today().isoformat()
     lines = [f"# VMON at 5 nA against the 5 nA thresholds", "",
              f"Command: `make monitor5n` (python3 -m tools.monitor_5n), tt process, {stamp}. Thresholds and crossovers "
-             f"from {Path(args.thresholds).name} (make thresholds at 27 C). Each run holds one setting at a crossover's "
-             f"power for {STOP_S * 1e6:g} us from a VMON preset at the 27 C level, and VMON is averaged over its last 0.2 us.",
+             f"from {Path(args.thresholds).name} (make thresholds at 27 C), whose own 5 nA runs give the 27 C rows. At 0 and "
+             f"70 C each run holds one setting at a crossover's power for {STOP_S * 1e6:g} us from a VMON preset at the 27 C "
+             f"level, and VMON is averaged over its last 0.2 us.",
              "", "| VSTORE (V) | T (C) | LO (V) | HI (V) | LO less 27 C pair (mV) | HI less 27 C pair (mV) | low jump (mV) | high jump (mV) | spacing (mV) | check |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for vstore, row in rows.items():

@@ -61,3 +61,5 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 - **Long monitor diodes track the chain poorly.** At 0.13 um one monitor diode leaks 6.9 nA at ff and 70 C, against a six-stage bleed of 0.7 nA at 5 nA in the first cut (design review D2). Longer diodes leak less (0.58 nA at 0.5 um, 0.80 nA at 0.35 um), but their threshold moves less over the corners than the chain's 0.13 um diodes do, so VMON follows the corner. At VSTORE 1.6 V and 500 nA, LO read 6 mV higher at slow_cold than at tt with 0.13 um diodes, 146 mV with 0.35 um, 166 mV with 0.5 um and 218 mV with 1 um (scratch runs at the typical crossovers). We took 0.35 um with two bias copies of bleed (10 nA at 5 nA), the shortest length whose leakage stays under a tenth of the smallest bleed.
 - **Equal bleeds leave a positive low jump once N1 lifts six stages.** With the monitor's ground on N1 in six stages and the same bleed in six and four, the low jump read +16, +21 and +23 mV at VSTORE 1.6, 2.0 and 2.4 V (tt, 500 nA, 0.35 um diodes, scratch runs), so the six-stage bleed needs no step of its own. The high jump keeps its VSTORE term (+66 and +179 mV at 1.6 and 2.4 V with half a copy more in three stages); HI is read in three stages, which takes it as hysteresis on rising power.
 - **The rect bench could not see inside the drawn core.** Its ammeters sat between the T3 switch or the clamp and VSTORE, inside rect_core, which is now an extracted netlist. The bench and its two printed rows were removed; R1 stays covered by tracking_gain_m6dbm and the recorded run in results/r1_tapped_three_stage.txt.
+- **The project's own decks lost their presets on the extracted core.** tools/analog.py named the chain's inner nodes through the hierarchy (xdut.xcore.xchain.n2), which the flat extraction calls xdut.xcore.xchain_n2; ngspice ignored the ten presets with a warning, and the runs started those nodes from the operating point (N2 at 0.48 V against a 0.8 V preset in a six-stage run at VSTORE 1.6 V). signoff renames the nodes of the decks that it runs, so only the command bench (pce) and the tools' decks (make thresholds, make monitor5n, and the match tuning runs of 2026-12-23, whose figures above are therefore from runs with those nodes unset) were hit. The presets now take the extraction's names when rect_core is flat, and a run whose log shows a lost preset fails (tests/test_analog.py).
+- **make thresholds cost two hours on the extracted core.** A sweep point costs about three CPU minutes with the extracted core, so 207 points and the 36 VMON runs would have taken about 170 minutes on six cores. The sweep now spans -17 to -6 dBm, 3 dB or more around the crossovers, and make monitor5n takes its 27 C levels from make thresholds' own 5 nA runs and runs 0 and 70 C at the two ends of the VSTORE range.
