@@ -12,13 +12,6 @@
 xcore RF VSTORE VMAX N1 E6HB E4H E4HB SPLITH E3HB EGH VSS rect_core
 xmon RF VMON NB N1 E4H E4HB E3H E3HB VSS monitor
 
-* RF LIMITER
-* Every lv diode on the RF line sees about twice the RF amplitude, 1.8 V at 0 dBm in four stages
-* at VSTORE 2.4 V. Two hv nMOS diodes, one for each polarity, start to conduct near their 0.7 V
-* threshold, which caps the amplitude; they stay in weak inversion at -10 dBm.
-xlimpos RF RF VSS VSS sg13_hv_nmos w=10u l=0.45u      $ positive half; wide enough to sink mA at 0 dBm
-xlimneg RF VSS VSS VSS sg13_hv_nmos w=10u l=0.45u     $ negative half
-
 * T6 TAP ENABLE
 * The T6 switch is on in six and in three stages.
 xtap6 E6 EN6 EN3 VDD VSS sg13g2_or2_1

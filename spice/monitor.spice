@@ -12,21 +12,18 @@ xfour MG E4H VSS VSS sg13_hv_nmos w=2u l=0.45u
 xthree MG E3H VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * FIRST STAGE
-* Each pumped node has a capacitor to ground, so that its diodes see 0.8 of the RF swing at 0 dBm.
 * A diode 0.35 um long leaks 0.8 nA at ff and 70 C, under a tenth of the 10 nA bleed; at the
 * first cut's 0.13 um it leaked 6.9 nA. Longer diodes track the main chain's less well: at
 * VSTORE 1.6 V and 500 nA, LO read 6 mV higher at slow_cold than at tt with 0.13 um, 146 mV with 0.35 um.
 xd1 M1 M1 MG M1 sg13_lv_pmos w=4u l=0.35u ng=2
 xd2 O1 O1 M1 O1 sg13_lv_pmos w=4u l=0.35u ng=2
 xcpump1 M1 RF cap_cmim w=10u l=10u                ; 150 fF, 0.13 V more VMON at 500 nA than 80 fF
-xcdiv1 M1 VSS cap_cmim w=5.2u l=5.2u              ; about 40 fF: with the pump, a divider to 0.8 of the RF swing
 xchold1 O1 VSS cap_cmim w=8.16u l=8.16u           ; 0.1 pF
 
 * SECOND STAGE
 xd3 M2 M2 O1 M2 sg13_lv_pmos w=4u l=0.35u ng=2
 xd4 VMON VMON M2 VMON sg13_lv_pmos w=4u l=0.35u ng=2
 xcpump2 M2 RF cap_cmim w=10u l=10u
-xcdiv2 M2 VSS cap_cmim w=5.2u l=5.2u              ; as xcdiv1
 xchold VMON VSS cap_cmim w=8.16u l=8.16u          ; 0.1 pF hold
 
 * BLEED

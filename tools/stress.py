@@ -316,9 +316,9 @@ def include_text(circuit, presets=(), b3=B3, ground_switch=GROUND_SWITCH):
             pairs.setdefault(tuple(sorted(device.nodes(quantity))), []).append((index, quantity))
     lines.append("* PEAKS")
     for (first, second), users in pairs.items():
-        # A pair of terminals both on ground (a limiter's gate and source) sees no voltage.
-        pair = "0*time" if first == second == "0" else f"abs({vector(first)}-{vector(second)})"
-        lines.append(f"let stress_pair = {pair}")
+        if first == second == "0":
+            raise StressError(f"device {users[0][0]} has both terminals of its {users[0][1]} on ground")
+        lines.append(f"let stress_pair = abs({vector(first)}-{vector(second)})")
         for index, quantity in users:
             for window in WINDOWS:
                 lines.append(f"meas tran {measure_name(index, quantity, window)} max stress_pair "
