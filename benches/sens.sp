@@ -38,14 +38,17 @@ rpd PD_DRIVE PD 1k
 xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 ES EG THSEL VMON CS harvester_analog
 
 * PRESETS
+* rect_core is simulated from its flat extraction, whose inner nets are named xchain_N; signoff
+* does not rename a preset that reaches the core through harvester_analog, and ngspice stops on
+* a preset of a net that does not exist (a --schematic run would need xchain.N).
 * Equal steps along the six-stage chain, and the hold node near its -14 dBm level.
 .ic v(xdut.n1)={vstore/6}
-.ic v(xdut.xcore.xchain.n2)={2*vstore/6}
+.ic v(xdut.xcore.xchain_n2)={2*vstore/6}
 .ic v(xdut.xcore.t3)={3*vstore/6}
-.ic v(xdut.xcore.xchain.b3)={3*vstore/6}
+.ic v(xdut.xcore.xchain_b3)={3*vstore/6}
 .ic v(xdut.xcore.t4)={4*vstore/6}
-.ic v(xdut.xcore.xchain.b5)={4*vstore/6}
-.ic v(xdut.xcore.xchain.n5)={5*vstore/6}
+.ic v(xdut.xcore.xchain_b5)={4*vstore/6}
+.ic v(xdut.xcore.xchain_n5)={5*vstore/6}
 .ic v(xdut.xcore.t6)={vstore}
 .ic v(xdut.vmax)={vstore}
 .ic v(vmon)=1.4

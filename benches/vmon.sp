@@ -42,10 +42,13 @@ rpd PD_DRIVE PD 1k
 xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 ES EG THSEL VMON CS harvester_analog
 
 * PRESETS
+* rect_core is simulated from its flat extraction, whose inner nets are named xchain_N; signoff
+* does not rename a preset that reaches the core through harvester_analog, and ngspice stops on
+* a preset of a net that does not exist (a --schematic run would need xchain.N).
 * Four active stages step VSTORE/4; the idle pair sits at VSTORE with no step across it.
-.ic v(xdut.n1)={vstore/4} v(xdut.xcore.xchain.n2)={vstore/2} v(xdut.xcore.t3)={3*vstore/4}
-+ v(xdut.xcore.xchain.b3)={3*vstore/4} v(xdut.xcore.t4)={vstore} v(xdut.xcore.xchain.b5)={vstore}
-+ v(xdut.xcore.xchain.n5)={vstore} v(xdut.xcore.t6)={vstore} v(xdut.vmax)={vstore} v(vmon)={0.55*vstore}
+.ic v(xdut.n1)={vstore/4} v(xdut.xcore.xchain_n2)={vstore/2} v(xdut.xcore.t3)={3*vstore/4}
++ v(xdut.xcore.xchain_b3)={3*vstore/4} v(xdut.xcore.t4)={vstore} v(xdut.xcore.xchain_b5)={vstore}
++ v(xdut.xcore.xchain_n5)={vstore} v(xdut.xcore.t6)={vstore} v(xdut.vmax)={vstore} v(vmon)={0.55*vstore}
 
 * The kit's MOS models get no gmin, so at slow_cold the chain of off diodes failed its operating
 * point without a 100 GOhm shunt at every node.

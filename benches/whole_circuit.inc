@@ -39,14 +39,17 @@ xfsm CLK RST_N PD CS EN6 EN4 EN3 ES EG THSEL STAGES_1 STAGES_0 VDD 0 stage_fsm_c
 .option rshunt=1e11
 
 * PRESETS
+* rect_core is simulated from its flat extraction, whose inner nets are named xchain_N; signoff
+* does not rename a preset that reaches the core through harvester_analog, and ngspice stops on
+* a preset of a net that does not exist (a --schematic run would need xchain.N).
 * Six-stage chain at equal steps, VMAX at VSTORE, hold node near its level at the first power.
 .ic v(xana.n1)={vstore/6}
-.ic v(xana.xcore.xchain.n2)={2*vstore/6}
+.ic v(xana.xcore.xchain_n2)={2*vstore/6}
 .ic v(xana.xcore.t3)={3*vstore/6}
-.ic v(xana.xcore.xchain.b3)={3*vstore/6}
+.ic v(xana.xcore.xchain_b3)={3*vstore/6}
 .ic v(xana.xcore.t4)={4*vstore/6}
-.ic v(xana.xcore.xchain.b5)={4*vstore/6}
-.ic v(xana.xcore.xchain.n5)={5*vstore/6}
+.ic v(xana.xcore.xchain_b5)={4*vstore/6}
+.ic v(xana.xcore.xchain_n5)={5*vstore/6}
 .ic v(xana.xcore.t6)={vstore}
 .ic v(xana.vmax)={vstore}
 .ic v(vmon)={vth_lo_500n-0.1}

@@ -57,9 +57,11 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 - **The always-on VMAX keeper conducted both ways.** Its gate sat at VSS, so with VMAX above VSTORE the VMAX side became its source with about 2.5 V of gate drive, and it drained VMAX towards VSTORE through a 0.3/10 um channel. vmax_startup, with T6 0.5 V above VSTORE through 100 kOhm, read 141.9 mV at tt and 391.1 mV at slow_cold (CI run of bdd7e46, 2026-12-23). A keeper that conducts only while VMAX is below VSTORE needs a threshold drop or a comparator of its own, so it was taken out of the schematic and the layout. Without it vmax_startup read 1.73 mV at slow_cold, and vmax_hold 0 mV with clamp_0dbm 3.109 V in four stages at 0 dBm, VSTORE 2.4 V, slow_cold (signoff sim startup and clamp --corner slow_cold on a copy of the tree, 2026-12-23). The dead band stays: VMAX is held there only by its 1 pF and by its loads' leakage, which the clamp bench measures in every setting.
 - **The split and ground switches conducted together.** With one gate line, E3H, the split's pMOS and the ground nMOS both conducted on its slow edge and joined VSTORE to VSS, and B3 was pulled to 0 V under a charged stage 4 (design review D3). The FSM now passes for one clock through a state with both open, and the ground switch has its own level shifter (EG). Reset and PD clear the FSM's flops at once, so in S3 both lines would still fall together; split_drive lets the split close only once EGH has fallen below an hv nMOS threshold.
 - **Magic extracts every finger.** The drawn core came back with 291 MOS devices against 25 in the schematic, and a run of the core alone took 90 s against 13 s with the fingers joined (same deck, tt). tools/merge_fingers.py joins the fingers of each device into one multi-finger device, as the kit models its PCells, and keeps all of Magic's capacitance; the sign-off configurations simulate that netlist. The two netlists tune alike: swept against the L-match's shunt capacitor, the core alone peaks at 29.0 % (Magic's netlist, 0.23 pF) and 29.5 % (joined, 0.26 pF) at -10 dBm in three stages, so joining the fingers moves the RF node by about 20 fF.
-- **The drawn core detuned the match.** With the wire-load estimates replaced by the extraction, the core alone gave 14.7 % at -10 dBm behind the old 0.17 pF shunt, and the macro 19.8 % in three stages. Swept from 0.14 to 0.32 pF (scratch runs, tt), the macro peaks at 0.23 pF in three stages at -10 dBm (29.5 %), in six at -14 dBm (14.2 %) and in four at -12 dBm (22.0 %), and falls by 4 to 5 points 30 fF either side. The shunt is now 0.23 pF.
+- **The drawn core detuned the match.** With the wire-load estimates replaced by the extraction, the core alone gave 14.7 % at -10 dBm behind the old 0.17 pF shunt, and the macro 19.8 % in three stages. Swept from 0.14 to 0.32 pF (scratch runs, tt), the macro peaks at 0.23 pF in three stages at -10 dBm (29.5 %), in six at -14 dBm (14.2 %) and in four at -12 dBm (22.0 %), and falls by 4 to 5 points 30 fF either side. The match then became 72 nH and 0.23 pF, and finally 67 nH and 0.24 pF, which moves the six-to-four crossover at VSTORE 1.6 V from -14.2 dBm (below the whole-circuit run's -14 dBm window) to about -13 dBm at a cost of about 2 points at -10 dBm in three stages (scratch runs at tt, 2026-12-23, with the extraction's inner nodes then unset, see below; benches/board.inc).
 - **Long monitor diodes track the chain poorly.** At 0.13 um one monitor diode leaks 6.9 nA at ff and 70 C, against a six-stage bleed of 0.7 nA at 5 nA in the first cut (design review D2). Longer diodes leak less (0.58 nA at 0.5 um, 0.80 nA at 0.35 um), but their threshold moves less over the corners than the chain's 0.13 um diodes do, so VMON follows the corner. At VSTORE 1.6 V and 500 nA, LO read 6 mV higher at slow_cold than at tt with 0.13 um diodes, 146 mV with 0.35 um, 166 mV with 0.5 um and 218 mV with 1 um (scratch runs at the typical crossovers). We took 0.35 um with two bias copies of bleed (10 nA at 5 nA), the shortest length whose leakage stays under a tenth of the smallest bleed.
 - **Equal bleeds leave a positive low jump once N1 lifts six stages.** With the monitor's ground on N1 in six stages and the same bleed in six and four, the low jump read +16, +21 and +23 mV at VSTORE 1.6, 2.0 and 2.4 V (tt, 500 nA, 0.35 um diodes, scratch runs), so the six-stage bleed needs no step of its own. The high jump keeps its VSTORE term (+66 and +179 mV at 1.6 and 2.4 V with half a copy more in three stages); HI is read in three stages, which takes it as hysteresis on rising power.
 - **The rect bench could not see inside the drawn core.** Its ammeters sat between the T3 switch or the clamp and VSTORE, inside rect_core, which is now an extracted netlist. The bench and its two printed rows were removed; R1 stays covered by tracking_gain_m6dbm and the recorded run in results/r1_tapped_three_stage.txt.
 - **The project's own decks lost their presets on the extracted core.** tools/analog.py named the chain's inner nodes through the hierarchy (xdut.xcore.xchain.n2), which the flat extraction calls xdut.xcore.xchain_n2; ngspice ignored the ten presets with a warning, and the runs started those nodes from the operating point (N2 at 0.48 V against a 0.8 V preset in a six-stage run at VSTORE 1.6 V). signoff renames the nodes of the decks that it runs, so only the command bench (pce) and the tools' decks (make thresholds, make monitor5n, and the match tuning runs of 2026-12-23, whose figures above are therefore from runs with those nodes unset) were hit. The presets now take the extraction's names when rect_core is flat, and a run whose log shows a lost preset fails (tests/test_analog.py).
+- **Decks stopped at presets that reach the extracted core through harvester_analog.** signoff renames the presets of a deck that instantiates rect_core itself (core, clamp), but not those that name it through harvester_analog (xdut.xcore.xchain.n2), and ngspice stopped the sens, vmon, wake_blank, system and hold runs with '.ic syntax error' after warning of a non-existent node (signoff sim sens and vmon --corner tt, 2026-12-23, and system at every corner, 2026-12-24). Those decks now name the extraction's nets (xchain_n2); a --schematic run of them would need the hierarchical names back.
 - **make thresholds cost two hours on the extracted core.** A sweep point costs about three CPU minutes with the extracted core, so 207 points and the 36 VMON runs would have taken about 170 minutes on six cores. The sweep now spans -17 to -6 dBm, 3 dB or more around the crossovers, and make monitor5n takes its 27 C levels from make thresholds' own 5 nA runs and runs 0 and 70 C at the two ends of the VSTORE range.
+- **lv diodes on the RF line see twice its amplitude (open).** The stress bench at tt, 0 dBm, VSTORE 2.4 V read 1.82 V across the monitor's first diode in four stages and 1.80 V in three, against 1.5 V, and 1.77 V across the idle pair's stage 6 during the sequence 6, 4, 3, 4, 6. The main chain pins the RF amplitude near VSTORE/2N plus a diode drop, and each diode coupled to the line through its pump sees the peak-to-peak swing. An hv nMOS limiter at RF (attempt 2, 1dd57cd) took 0.1 V off, and a capacitive divider on the monitor's pumped nodes with it (attempt 3, ee2a9bf) brought the worst figure to 1.57 V, now on the idle pair (results/stress_attempts.md). Neither meets 1.5 V, and both change VMON and the input that make thresholds and the decision rows were run on, so the product keeps attempt 1's circuit and stress_lv_vds and stress_lv_vgs stay pending. Next: hv diodes in the monitor and the idle pair, or a limiter that clamps below 0.75 V, with make thresholds run again.
