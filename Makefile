@@ -8,7 +8,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 
 .DELETE_ON_ERROR:
-.PHONY: all rtl cosim stress sim test thresholds monitor5n crossings clean
+.PHONY: all rtl cosim stress sim test thresholds monitor5n crossings mismatch clean
 
 all: rtl cosim stress layout extracted
 
@@ -108,6 +108,11 @@ monitor5n: $(BUILD)/extracted/rect_core_merged.spice
 crossings: all $(BUILD)/extracted/rect_core_merged.spice
 	rm -rf $(BUILD)/crossings
 	$(PYTHON) -m tools.crossings
+
+# Trip rows at slow_cold and fast_hot and VMON at each crossover, 30 fixed-seed samples each.
+mismatch: all
+	rm -rf $(BUILD)/mismatch
+	$(PYTHON) -m tools.mismatch
 
 clean:
 	rm -rf $(BUILD)/stage_fsm* $(BUILD)/signoff $(BUILD)/layout $(BUILD)/extracted $(BUILD)/stress.inc $(BUILD)/flow

@@ -28,4 +28,11 @@ def test_command_names_the_corner_and_parameters():
     words = crossings.command("clamp", "fast_hot_low_vdd")
     assert words[:4] == ["signoff", "sim", "benches/crossings.toml", "clamp"]
     assert "--corner" in words and words[words.index("--corner") + 1] == "fast_hot_low_vdd"
-    assert words[-2:] == ["--at", "prf_dbm=0,setting=4"]
+    assert words[-4:] == ["--at", "prf_dbm=0", "--at", "setting=4"]
+
+
+def test_each_parameter_has_its_own_at():
+    # signoff sim reads "prf_dbm=0,setting=4" as two values of prf_dbm.
+    words = crossings.command("clamp", "slow_cold_1v6")
+    pairs = [words[i + 1] for i, word in enumerate(words) if word == "--at"]
+    assert pairs == ["prf_dbm=0", "setting=4"]

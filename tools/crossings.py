@@ -33,7 +33,8 @@ def command(bench, corner):
     at, _ = BENCHES[bench]
     words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
              "--out", f"build/crossings/{bench}_{corner}"]
-    return words + (["--at", at] if at else [])
+    # One --at for each parameter: signoff sim reads the commas of one --at as a list of values.
+    return words + [word for pair in at.split(",") if pair for word in ("--at", pair)]
 
 
 def figures(text, bench, corner):
@@ -58,24 +59,35 @@ def judge(value, bounds):
     return "met"
 
 
-def run(job):
+def run(job, resume=False):
+    """Runs one bench at one crossing; with resume, a run whose printed output was kept is read back instead."""
     bench, corner = job
     words = command(bench, corner)
-    done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
-    return job, words, figures(done.stdout, bench, corner), done.stdout[-400:] + done.stderr[-400:]
+    kept = ROOT / f"build/crossings/{bench}_{corner}.out"
+    if resume and kept.is_file():
+        stdout, stderr = kept.read_text(), ""
+    else:
+        done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
+        stdout, stderr = done.stdout, done.stderr
+        if figures(stdout, bench, corner):
+            kept.parent.mkdir(parents=True, exist_ok=True)
+            kept.write_text(stdout)
+    return job, words, figures(stdout, bench, corner), stdout[-400:] + stderr[-400:]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--bench", nargs="*", default=list(BENCHES))
+    parser.add_argument("--resume", action="store_true",
+                        help="read back the runs kept in build/crossings from an earlier call instead of running them again")
     args = parser.parse_args(argv)
     unknown = [bench for bench in args.bench if bench not in BENCHES]
     if unknown:
         parser.error(f"no crossing bench {', '.join(unknown)}")
     jobs = [(bench, corner) for bench in args.bench for corner in CORNERS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(run, jobs))
+        results = list(pool.map(lambda job: run(job, args.resume), jobs))
 
     stamp = datetime.date.today().isoformat()
     lines = ["# Crossings", "",
