@@ -35,18 +35,6 @@ xbleedb VMON NB VSS VSS sg13_hv_nmos w=2u l=4u
 xbleedthreea VMON NB T0 VSS sg13_hv_nmos w=2u l=4u
 xbleedthreeb T0 NB T1 VSS sg13_hv_nmos w=2u l=4u
 xswitchthree T1 E3H VSS VSS sg13_hv_nmos w=1u l=0.45u   ; a few mV at 500 nA
-* A seventh of a copy more in six stages (seven master units in series, on only while neither four
-* nor three stages are set) lowers VMON in six by about 7 mV at 5 nA, which turns the -5.4 mV low
-* jump at VSTORE 1.6 V (make thresholds, 2026-12-24) into a small positive hysteresis.
-xbleedsixa VMON NB S0 VSS sg13_hv_nmos w=2u l=4u
-xbleedsixb S0 NB S1 VSS sg13_hv_nmos w=2u l=4u
-xbleedsixc S1 NB S2 VSS sg13_hv_nmos w=2u l=4u
-xbleedsixd S2 NB S3 VSS sg13_hv_nmos w=2u l=4u
-xbleedsixe S3 NB S4 VSS sg13_hv_nmos w=2u l=4u
-xbleedsixf S4 NB S5 VSS sg13_hv_nmos w=2u l=4u
-xbleedsixg S5 NB S6 VSS sg13_hv_nmos w=2u l=4u
-xswitchsixa S6 E4HB S7 VSS sg13_hv_nmos w=1u l=0.45u  ; off in four stages
-xswitchsixb S7 E3HB VSS VSS sg13_hv_nmos w=1u l=0.45u ; off in three stages
 
 * WIRE LOADS
 cplate_rf RF VSS 2f     ; both pump cap bottom plates: 200 um2 at 7 aF/um2 plus fringe
