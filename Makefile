@@ -88,10 +88,14 @@ $(BUILD)/extracted/rect_core_merged.spice: $(BUILD)/extracted/rect_core.spice to
 sim: all
 	signoff sim signoff/harvester.toml system --corner tt --at vstore=2.0
 
-# Both configurations always run, so a failure in the first still leaves the second's report.
+# Both configurations always run, so a failure in one still leaves the other's report. The core's
+# short run goes beside the macro's, on the cores that the macro's longest runs leave idle, and its
+# output is printed after the macro's.
 test: all
 	$(PYTHON) -m pytest -q
-	status=0; signoff run signoff/harvester.toml || status=1; signoff run signoff/core.toml || status=1; exit $$status
+	status=0; signoff run signoff/core.toml > $(BUILD)/core_signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/harvester.toml || status=1; \
+	wait $$core || status=1; cat $(BUILD)/core_signoff.log; exit $$status
 
 # A fresh folder each time: the sweep keeps each point's result there, to resume after an interruption.
 thresholds: $(BUILD)/extracted/rect_core_merged.spice

@@ -1,6 +1,7 @@
 """PCE bench: the setting that the comparator and the FSM's rules pick at one input power, then its PCE
 at 5 nA against the six-stage PCE. signoff runs it as a command, once per corner."""
 
+import concurrent.futures
 import os
 import sys
 from pathlib import Path
@@ -85,7 +86,10 @@ def main():
         bench = Bench(environment())
         loops = {start: tracked(start, bench.cs) for start in ("S6", "S3")}
         needed = sorted({count for counts in loops.values() for count in counts} | {6})
-        results = {count: bench.efficiency(count) for count in needed}
+        # The settings' PCE runs are independent, so they run side by side, each ngspice on one thread:
+        # one after another they made the command the CI run's longest pole (about 22 minutes at -10 dBm).
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(needed)) as pool:
+            results = dict(zip(needed, pool.map(bench.efficiency, needed)))
     except (analog.RunError, waves.WaveError) as error:
         print(f"pce bench: {error}", file=sys.stderr)
         return 1
