@@ -65,3 +65,6 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 - **Decks stopped at presets that reach the extracted core through harvester_analog.** signoff renames the presets of a deck that instantiates rect_core itself (core, clamp), but not those that name it through harvester_analog (xdut.xcore.xchain.n2), and ngspice stopped the sens, vmon, wake_blank, system and hold runs with '.ic syntax error' after warning of a non-existent node (signoff sim sens and vmon --corner tt, 2026-12-23, and system at every corner, 2026-12-24). Those decks now name the extraction's nets (xchain_n2); a --schematic run of them would need the hierarchical names back.
 - **make thresholds cost two hours on the extracted core.** A sweep point costs about three CPU minutes with the extracted core, so 207 points and the 36 VMON runs would have taken about 170 minutes on six cores. The sweep now spans -17 to -6 dBm, 3 dB or more around the crossovers, and make monitor5n takes its 27 C levels from make thresholds' own 5 nA runs and runs 0 and 70 C at the two ends of the VSTORE range.
 - **lv diodes on the RF line see twice its amplitude (open).** The stress bench at tt, 0 dBm, VSTORE 2.4 V read 1.82 V across the monitor's first diode in four stages and 1.80 V in three, against 1.5 V, and 1.77 V across the idle pair's stage 6 during the sequence 6, 4, 3, 4, 6. The main chain pins the RF amplitude near VSTORE/2N plus a diode drop, and each diode coupled to the line through its pump sees the peak-to-peak swing. An hv nMOS limiter at RF (attempt 2, 1dd57cd) took 0.1 V off, and a capacitive divider on the monitor's pumped nodes with it (attempt 3, ee2a9bf) brought the worst figure to 1.57 V, now on the idle pair (results/stress_attempts.md). Neither meets 1.5 V, and both change VMON and the input that make thresholds and the decision rows were run on, so the product keeps attempt 1's circuit and stress_lv_vds and stress_lv_vgs stay pending. Next: hv diodes in the monitor and the idle pair, or a limiter that clamps below 0.75 V, with make thresholds run again.
+- **The pce command outran its 20 minutes.** Where the two starts end in different settings (four stages from S6 and three from S3 at -10 dBm, tt and fast_hot, VSTORE 2.0 V), the command runs four decisions and then the three settings one after another, and on the extracted core it had not finished after 20 minutes (signoff sim pce, 2026-12-24, on a loaded machine). The bench's limit is now 45 minutes, as are the system and hold benches'.
+- **The core row misses at two crossings (open).** The core alone at -10 dBm in three stages gave 11.06 % at ss, 0 C with VSTORE 2.4 V and 12.85 % at ss with bcs passives and VSTORE 2.0 V, against 15 % (make crossings, 2026-12-24; results/crossings.md); it gives 15.45 % at slow_cold, VSTORE 2.0 V. Not analysed yet: the three-stage step at 2.4 V is 0.8 V per stage, and bcs passives move the core's capacitance against the fixed board match. Listed in signoff/pending.
+- **function_corners misses at VSTORE 1.6 V at slow_cold and fast_hot (open).** On the extracted core with the thresholds of 2026-12-24, the whole-circuit run read 6, 4, 3, 6 at tt at both ends of the range and at slow_cold and fast_hot at 2.4 V, but 3, 6, 3, 6 at slow_cold and 6, 6, 3, 6 at fast_hot with VSTORE 1.6 V (results/function_corners.md). The thresholds are typical VMON levels, and VMON at equal power follows the corner (1.177, 1.105 and 1.060 V at slow_cold, tt and fast_hot in six stages at -10 dBm, VSTORE 2.0 V, 500 nA), because the 0.35 um monitor diodes move less than the chain's 0.13 um diodes; the 98 mV four-stage band at 1.6 V is too narrow to absorb it. Not fixed: the fix is a monitor that tracks the chain's corner (diodes of the chain's length with their leakage bled, or a replica of stage 1), which needs make thresholds and every decision row again.

@@ -6,7 +6,7 @@ typical low crossover) at VSTORE 1.6 V and 5 nA is the one case still outside. A
 
 | Attempt | Commit | Monitor in six stages | Low jump at 1.6 V, 500 nA | Low jump at 1.6 V, 5 nA | Run |
 |---|---|---|---|---|---|
-| 1 | 382075c (first cut) | lowest diode to ground, a seventh of a bias copy of bleed | -57 mV (5 nA levels extrapolated from 500 nA) | -57 mV | make thresholds, 2026-12-23 (results/thresholds.csv at 382075c) |
+| 1 | 382075c (first cut) | lowest diode to ground, a seventh of a bias copy of bleed | -57 mV (5 nA levels extrapolated from 500 nA) | -57 mV | python3 -m tools.thresholds --sweep-from, 2026-12-23 (results/thresholds.csv at 382075c) |
 | 2 | 062367c (the product) | lowest diode to N1, two copies of bleed as in four stages | +8.2 mV | -5.4 mV | make thresholds on the extracted core, 2026-12-24 (results/thresholds.csv) |
 | 3 | the commit that adds this file | attempt 2 and a seventh of a copy more, switched on only in six stages | +26.1 mV | +1.1 mV | VMON in six stages at the 1.6 V low crossover (-12.8691 dBm), 500 nA then 5 nA, with tools/thresholds.py's own vmon() on the extracted core, 2026-12-24; VMON in four stages is the attempt 2 figure, since the added bleed is off in four stages |
 
