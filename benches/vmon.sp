@@ -6,8 +6,10 @@ VMON of the macro in four stages at 500 nA, for the mismatch record of the thres
 
 * POWER AT A CROSSOVER
 * offset_db moves the power off the crossover, for VMON's slope in mV per dB.
+* signoff sets offset_db only where a run names it, and asks that the deck use it as {offset_db}.
 .param offset_db=0
-.param prf_at={(crossover == 1 ? prf_low_dbm : prf_high_dbm) + offset_db}
+.param prf_offset={offset_db}
+.param prf_at={(crossover == 1 ? prf_low_dbm : prf_high_dbm) + prf_offset}
 
 * RF PORT
 xsource PORT 0 rf_source prf_dbm={prf_at}
@@ -58,11 +60,12 @@ xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI PD EN6 EN4 EN3 ES EG THSEL VMON CS harv
 * 0.1 pF hold VMON settles within about 0.5 us at 500 nA; the drift says where it has not.
 .tran 50p 1.2u 0 50p
 
-.meas tran vmon_v avg v(vmon) from=1.0u to=1.2u
-.meas tran vmon_early avg v(vmon) from=0.6u to=0.8u
-
+* The measures run in the control section, where their results are vectors for the drift (netlist
+* .meas results are not, and every run of 2026-12-24 stopped there).
 .control
 run
+meas tran vmon_v avg v(vmon) from=1.0u to=1.2u
+meas tran vmon_early avg v(vmon) from=0.6u to=0.8u
 let drift_mv = 1000*(vmon_v - vmon_early)
 echo "vmon_drift_mv = $&drift_mv"
 rusage all

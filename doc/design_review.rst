@@ -155,7 +155,10 @@ schematic runs. The fixes below were then reviewed once more by reading (next ta
        (tt, 500 nA). The four-to-three jump keeps its VSTORE term, so HI is now VMON in three
        stages at the high crossover: decisions on falling power are exact, those on rising power
        come late by the jumps, and a skip would need the low jump to exceed the four-stage spacing
-       plus the high jump. make thresholds checks that both jumps lie between 0 and HI - LO.
+       plus the high jump. make thresholds checks that both jumps lie between 0 and HI - LO. On the
+       extracted core (make thresholds, 2026-12-24) every jump passes at 500 nA (+8 to +177 mV) and
+       at 5 nA except the low jump at VSTORE 1.6 V, 5 nA: -5.4 mV, about 0.06 dB of negative
+       hysteresis (open, signoff/pending).
      - make thresholds (results/thresholds.csv); function_corners; hold
    * - D2
      - Monitor diode leakage (6.9 nA for one 0.13 um diode at ff and 70 C) against a 0.71 nA
@@ -163,7 +166,11 @@ schematic runs. The fixes below were then reviewed once more by reading (next ta
      - high
      - The diodes are 0.35 um long (0.80 nA at ff and 70 C) and the smallest bleed is two bias
        copies, 10 nA at 5 nA. make thresholds simulates the 5 nA levels instead of extrapolating
-       them, and make monitor5n runs the monitor with the chain at 5 nA at 0, 27 and 70 C.
+       them, and make monitor5n runs the monitor with the chain at 5 nA at 0, 27 and 70 C. Its run
+       of 2026-12-24 (results/monitor_5n.md) moves LO by -49 and +37 mV at 0 and 70 C against the
+       27 C pair; every jump passes at VSTORE 2.4 V, and at 1.6 V the low jump is -13.4 mV at 0 C
+       and -5.4 mV at 27 C (pending); the 0 and 70 C runs still moved 3 to 9 mV/us at the end of
+       their 5 us, so those levels are not settled.
      - make thresholds; results/monitor_5n.md
    * - D3
      - Four to three stages at VSTORE 2.4 V: the ground switch pulls B3 to 0 V under a charged
@@ -179,35 +186,51 @@ schematic runs. The fixes below were then reviewed once more by reading (next ta
      - Lightly loaded lv diodes at 0 dBm: the monitor's diodes see about twice the RF amplitude,
        and the released idle pair swings widely.
      - medium
-     - Measured at every corner by the stress bench; see signoff/pending for what is still above
-       1.5 V.
+     - Measured at every corner by the stress bench (0 dBm, VSTORE 2.4 V). The hv rows are met
+       (at most 3.2874 V, slow_cold, during the sequence). The lv rows are missed at every corner:
+       1.82 V at tt, 1.87 V at slow_cold, 1.78 V at fast_hot, on the monitor's first diode in four
+       stages (signoff sim stress at each corner, 2026-12-23). Three attempts, an RF limiter and a
+       monitor divider, brought tt to 1.57 V and are not kept (results/stress_attempts.md); the rows
+       are pending.
      - stress rows (cases 6, 4, 3)
    * - D5
      - After PD the first decision sees an unbled VMON (0.71 nA into 0.1 pF).
      - medium
      - The bleed is now at least two copies in every setting (10 nA at 5 nA), and the FSM's
        blanking (BLANK_EDGES, two rising edges) is checked by a recorded run at 5 nA, slow_cold,
-       1 dB below the low crossover.
-     - results/wake_blank.txt
+       1 dB below the low crossover. That run (74 us of the whole circuit, about three CPU hours)
+       was not finished when this was written; it is pending.
+     - results/wake_blank.txt (pending)
    * - D6
      - VMAX sags below VSTORE at slow_cold in four stages.
      - medium
      - The recorded case came from a failed operating point that dropped VMAX's preset
        (design_notes.md). An always-on weak pMOS from VSTORE to VMAX was tried for the pair's dead
        band and taken out again: it conducted both ways and failed vmax_startup. With operating
-       points that converge the recorded case does not recur.
+       points that converge the recorded case does not recur: vmax_hold reads at most 85.6, 89.5
+       and 84.5 mV at tt, slow_cold and fast_hot, each in six stages at VSTORE 2.0 V, and 0 mV in
+       four stages (signoff sim clamp at each corner, 2026-12-23).
      - vmax_hold (clamp bench, every setting and corner)
    * - D7
      - The whole-circuit run at slow_cold and VSTORE 1.6 V stops at its operating point.
      - medium
      - The chain's OSDI diodes get no gmin; the decks with the chain set rshunt=1e11, with which
-       every setting converged at every corner.
+       every setting converged at every corner. On the extracted core the decks that reach it
+       through harvester_analog name its flat nets in their presets, since ngspice stopped on the
+       hierarchical names. Every whole-circuit run printed a figure at every corner (signoff sim
+       system, 2026-12-24: function_corners 4 windows at tt at 1.6 and 2.4 V and at slow_cold and
+       fast_hot at 2.4 V; 2 and 3 windows at slow_cold and fast_hot at 1.6 V, pending; see
+       results/function_corners.md).
      - function_corners prints a figure at every corner
    * - D8
      - A whole-circuit run costs about 19 CPU minutes against 8 planned, and CI runs near an hour.
      - medium
-     - See the README's CPU table; the drawn core is simulated with its fingers joined (a core step
-       seven times cheaper than Magic's netlist).
+     - The drawn core is simulated with its fingers joined (a core step seven times cheaper than
+       Magic's netlist), the state logic runs in d_cosim and the decks keep trtol at 7. Not met: on
+       the extracted core a whole-circuit run costs about 29 CPU minutes (3.33 ms per step; signoff
+       sim system, 2026-12-24), about half of CI's simulation time. The pce command runs its
+       settings side by side and the core's sign-off runs beside the macro's, to shorten CI's
+       longest poles.
      - .ci/run's wall time and CPU table
 
 Review of the decision-path change

@@ -91,8 +91,9 @@ def main(argv=None):
 
     stamp = datetime.date.today().isoformat()
     lines = ["# Crossings", "",
-             f"Each block's shortest bench, run once on {stamp} by `make crossings` at the crossings of the "
-             "specification's ranges (`benches/crossings.toml`). The rectifier core is the extracted one; every other "
+             f"Each block's shortest bench at the crossings of the specification's ranges, written on {stamp} by "
+             "tools/crossings.py (make crossings; with --resume it reads back runs kept in build/crossings by an earlier call) "
+             "(`benches/crossings.toml`). The rectifier core is the extracted one; every other "
              "block is its schematic. Limits are the specification's and the project's rows; the power rows are set at "
              "the typical corner only and are printed here for information.", "",
              "| Crossing | Process | VDD | T | Passives | VSTORE |", "|---|---|---|---|---|---|",

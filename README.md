@@ -10,8 +10,18 @@ The tracking scheme follows La Rosa et al., "High-Efficiency Reconfigurable CMOS
 Converter System for Ultra-Low-Power Wireless Sensor Nodes with Efficient MPPT Circuitry"
 (Chips, 2024), sections 3.2 to 3.6.
 
-This is the first cut: every block is a transistor schematic with estimated wire loads, checked at
-the typical corner. Corners, mismatch closure, the drawn core and the Verilog-A model come next.
+The rectifier core (rect_core: the Dickson chain, tap switches, clamp and max_select) is drawn by
+`layout/rect_core.py` and simulated from its extraction; every other block is a transistor
+schematic. Each block is checked at the three corners of the specification and at both ends of
+the VSTORE range. The Verilog-A model, the logic bench and the datasheet are not built yet
+(`signoff/pending`).
+
+![rect_core layout](doc/rect_core_layout.png)
+
+The drawn core (`make layout`, plotted by `layout/plot.py`): six stages along the RF line at the
+top, the pump capacitors above and below them, the two three-stage halves mirrored about the
+split switch in the middle, the tap switches on the VSTORE bus below, and the clamp and max_select
+at the T6 end (bottom right) in their own guard rings.
 
 ## Block diagram
 
@@ -31,36 +41,66 @@ the typical corner. Corners, mismatch closure, the drawn core and the Verilog-A 
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (no layout is drawn yet). All but
-the slow_cold and fast_hot trip figures come from one run, **CI**: `.ci/run` on a clean clone of commit 382075c with an empty HOME, 2026-12-23,
-which ran `signoff run signoff/harvester.toml` at every corner of each row. The trip rows at
-slow_cold and fast_hot, which CI runs at tt only, come from **A**: `signoff sim
-signoff/harvester.toml trip --corner CORNER` on the same circuit and day.
+rect_core is simulated from its extraction (capacitance only, fingers joined) in every row below;
+the other blocks are their schematics (the monitor, bias, comparator, threshold mux, level
+shifters and split_drive), and the state logic runs in d_cosim. Each figure names its run, all
+on the circuits of this commit's parent tree, 2026-12-23/24:
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| sensitivity_m14dbm, VSTORE 1.6 V, six stages | at least 0.5 uW | 5.71 uW | 3.09 uW (still moving 7 % between its last windows) | 8.72 uW |
-| sensitivity_m17dbm (stretch) | at least 0.5 uW | 0.943 uW | -0.006 uW, missed | 3.07 uW |
-| pce_m10dbm, tracked setting | at least 15 % | 29.48 % (3 stages) | 21.16 % (4 stages) | 36.58 % (3 stages) |
-| pce_m10dbm_typ30 (stretch, tt) | at least 30 % | 29.48 %, missed | | |
-| tracking_gain_m6dbm | at least 3 points | 13.04 points | 11.80 points | 14.41 points |
-| active_power (tt) | at most 100 nW | 92.39 nW | | |
-| pd_power (tt) | at most 10 nW | 7.19 nW | | |
-| trip_error_lo, 3 sigma of 30 samples | within 50 mV | 15.18 mV | 15.86 mV (A) | -15.46 mV (A) |
-| trip_error_hi, 3 sigma of 30 samples | within 50 mV | 15.41 mV | 16.09 mV (A) | -15.14 mV (A) |
-| wakeup | at most 50 us | 23.31 us | 24.71 us | 17.89 us |
-| function_tt | 4 windows | 4 (6, 4, 3, 6) | | |
-| function_corners, VSTORE 1.6 V | 4 windows | 2 (4, 4, 3, 4) | no value: stops at its operating point | 2 (4, 4, 3, 4) |
-| function_corners, VSTORE 2.4 V | 4 windows | 3 (6, 6, 3, 6) | 3 (6, 6, 3, 6) | 3 (6, 3, 3, 6) |
-| vmax_startup | at most 100 mV | 0.001 mV | 2.53 mV | 0.011 mV |
-| clamp_0dbm (project), four stages, 0 dBm, VSTORE 2.0 and 2.4 V | at most 3.3 V | 2.59, 2.99 V | 2.06, 2.43 V | 2.46, 2.86 V |
-| hold (project, tt), 4 cases | at most 1 change | 0, 1, 0, 1 | | |
-| rect_t3_current, rect_clamp_current (printed, tt) | none | T3 switch up to 21.6 uA, clamp up to 0.06 uA | | |
-| model_agreement, logic_bench, flow rows | | not built | | |
+- **S**: `signoff sim signoff/harvester.toml BENCH --corner CORNER` for each bench and corner
+  (stress and clamp on 2026-12-23 at about 23:00; sens, startup on 2026-12-23; system, hold, trip,
+  power, wake and pce on 2026-12-24; pce at -10 dBm for tt and fast_hot in a second run,
+  `--at prf_dbm=-10`, after the first outran its limit). `results/function_corners.md` keeps the system runs.
+  The sens and stress runs came before make thresholds of 2026-12-24 rewrote `benches/thresholds.inc`,
+  which both include for the comparator's levels; each holds its settings, except the stress
+  sequence, whose switch order the FSM sets.
+- **K**: `signoff run signoff/core.toml` (DRC, LVS and the core row), 2026-12-23 on 85dc2ff; the core's
+  layout and schematic have not changed since. It ended in SIGNOFF PASS.
+- **F**: `signoff sim signoff/harvester.toml flow`, 2026-12-24.
+- **M**: `python3 -m tools.mismatch` (make mismatch), 2026-12-24: the trip rows' 30 samples at slow_cold and
+  fast_hot (`results/mismatch.md`).
 
-The pce bench decides the setting at 500 nA from S6 and from S3 and takes the worse. Every row
-that misses, and every part not built, is in `signoff/pending`, which CI prints. The CI run ended
-in SIGNOFF OPEN: only SIGNOFF PASS is signed off.
+VSTORE is 2.0 V unless the row names it; rows that the specification sets at one VSTORE, or at
+both ends, were run there only, and no row was run at other VSTORE values.
+
+| Row | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| sensitivity_m14dbm, VSTORE 1.6 V, six stages | at least 0.5 uW | 5.126 uW (drift 0.13 %) | 2.448 uW (0.89 %) | 8.348 uW (0.03 %) | S |
+| sensitivity_m17dbm (stretch) | at least 0.5 uW | 0.557 uW (2.31 %) | -0.030 uW (2.78 %), missed | 2.570 uW (0.12 %) | S |
+| pce_m10dbm, tracked setting (worse start) | at least 15 % | 24.97 % (4 stages, drift 0.08 %) | 21.15 % (3 stages, 0.08 %) | 31.13 % (4 stages, 0.13 %) | S |
+| pce_m10dbm_typ30 (stretch, tt) | at least 30 % | 24.97 %, missed | | | S |
+| tracking_gain_m6dbm | at least 3 points | 12.92 points | 11.62 points | 14.38 points | S |
+| active_power (tt) | at most 100 nW | 76.84 nW | | | S |
+| pd_power (tt) | at most 10 nW | 8.47 nW | | | S |
+| trip_error_lo, 3 sigma of 30 samples | within 50 mV | -15.15 mV | 15.58 mV (M) | -15.84 mV (M) | S, M |
+| trip_error_hi, 3 sigma of 30 samples | within 50 mV | 15.45 mV | 16.12 mV (M) | -15.09 mV (M) | S, M |
+| wakeup | at most 50 us | 23.07 us | 24.70 us | 17.69 us | S |
+| function_tt | 4 windows | 4 (6, 4, 3, 6) | | | S |
+| function_corners, VSTORE 1.6 V | 4 windows | 4 (6, 4, 3, 6) | 2 (3, 6, 3, 6), missed | 3 (6, 6, 3, 6), missed | S |
+| function_corners, VSTORE 2.4 V | 4 windows | 4 (6, 4, 3, 6) | 4 (6, 4, 3, 6) | 4 (6, 4, 3, 6) | S |
+| vmax_startup | at most 100 mV | 0.001 mV | 1.73 mV | 0.011 mV | S |
+| clamp_0dbm (project), four stages, 0 dBm, VSTORE 2.0 and 2.4 V | at most 3.3 V | 2.59, 2.99 V | 2.71, 3.11 V | 2.46, 2.86 V | S |
+| vmax_hold (project), every setting, 0 dBm, VSTORE 2.0 and 2.4 V | at most 100 mV | 85.6 mV (six stages, 2.0 V) | 89.5 mV | 84.5 mV | S |
+| hold (project, tt), 4 cases | at most 1 change | 0, 0, 0, 0 | | | S |
+| stress_lv_vds, stress_lv_vgs (project), 0 dBm, VSTORE 2.4 V | at most 1.5 V | 1.822 V, missed | 1.872 V, missed | 1.782 V, missed | S |
+| stress_hv_vds (project) | at most 3.3 V | 3.265 V | 3.287 V | 3.239 V | S |
+| stress_hv_vgs (project) | at most 3.3 V | 3.250 V | 3.267 V | 3.226 V | S |
+| core_pce_m10dbm (core alone, three stages) | at least 15 % | 22.12 % (drift 0.011 %) | 15.45 % (0.025 %) | 30.32 % (0.008 %) | K |
+| core DRC (kit deck), LVS | clean | clean, match | | | K |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0; at least 0 ns | 0; 5085.1 ns; 0.133 ns | | | F |
+| model_agreement, logic_bench | | not built | | | |
+
+The stress figures are the worst of cases 6, 4, 3 and the sequence 6, 4, 3, 4, 6. The pce bench
+decides the setting at 500 nA from S6 and from S3 and reports the worse start; at -10 dBm, tt and
+fast_hot, the S6 start holds four stages (design review E6). The trip rows at slow_cold and
+fast_hot, which CI runs at tt only, come from M. Every row that misses,
+and every part not built, is in `signoff/pending`, which CI prints; only SIGNOFF PASS is signed off.
+
+Recorded runs outside CI: `results/thresholds.csv` (make thresholds), `results/monitor_5n.md`
+(make monitor5n), `results/crossings.md` (make crossings), `results/mismatch.md` (make mismatch),
+`results/wake_blank.txt` (PD falling 1 dB below the low crossover at 5 nA, slow_cold),
+`results/stress_attempts.md` and `results/thresholds_attempts.md` (three attempts each at a missed
+figure), `results/function_corners.md`, and the first cut's `results/r1_tapped_three_stage.txt` and
+`results/r2_well_tie.txt`.
 
 ## Tools and set-up
 
@@ -75,8 +115,13 @@ Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`). The k
 | Command | What it does |
 |---|---|
 | `make sim` | builds the FSM and runs the whole-circuit bench at tt, printing the stage count at the end of each 3 us window (`stages_w1` to `stages_w4`) |
-| `make test` | runs pytest, then `signoff run signoff/harvester.toml` |
-| `make thresholds` | typical PCE sweeps and crossovers, writes `benches/thresholds.inc` and `results/` (the full sweep of 2026-12-22/23 took 108 minutes on seven cores; not part of CI) |
+| `make test` | runs pytest, then `signoff run signoff/harvester.toml` and `signoff run signoff/core.toml` (DRC, LVS and the core row on the drawn core) |
+| `make layout` | draws rect_core with `$PYTHON_EXE layout/rect_core.py` into `build/layout/rect_core.gds` |
+| `make extracted` | extracts it with `signoff extract` (Magic, capacitance only) and joins each device's fingers (`tools/merge_fingers.py`) |
+| `make thresholds` | typical PCE sweeps and crossovers on the extracted core, VMON at both biases; writes `benches/thresholds.inc` and `results/` (the run of 2026-12-23/24 took 87 minutes on seven cores; not part of CI) |
+| `make monitor5n` | VMON at 5 nA, 0 and 70 C, at the ends of the VSTORE range, against make thresholds' 27 C levels (`results/monitor_5n.md`; not part of CI) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`results/crossings.md`; not part of CI) |
+| `make mismatch` | trip rows at slow_cold and fast_hot and VMON at each crossover, 30 samples each (`results/mismatch.md`; not part of CI) |
 | `.ci/run` | what CI runs: installs, builds from source, `make test`, then prints the CPU table and `signoff/pending` |
 
 ## Pins
@@ -97,33 +142,32 @@ Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`). The k
 
 ## Operation
 
-The MCU sets the two thresholds for the present VSTORE. The thresholds are VMON in four stages at
-the typical crossovers, fitted as a straight line in VSTORE through the three swept points
-(`results/thresholds.csv`, written on 2026-12-23 by `python3 -m tools.thresholds --sweep-from`,
-which took the PCE points of the full `make thresholds` sweep of 2026-12-22/23 and ran VMON again
-after the monitor's hold was reduced; the generated `benches/thresholds.inc` says so):
+The MCU sets the two thresholds for the present VSTORE. LO is VMON in four stages at the typical
+low crossover (four beat six) and HI is VMON in three stages at the high crossover (three beat
+four), each fitted as a straight line in VSTORE through the three swept points. They come from
+`make thresholds` on the extracted core (`results/thresholds.csv`, 2026-12-24; the generated
+`benches/thresholds.inc` says so), which simulates VMON at both biases:
 
 | Bias | VTH_LO (V) | VTH_HI (V) |
 |---|---|---|
-| 5 nA (product) | 0.5215 + 0.6534 VSTORE | 0.6453 + 0.6299 VSTORE |
-| 500 nA (whole-circuit bench only) | -0.1331 + 0.6487 VSTORE | -0.0094 + 0.6252 VSTORE |
+| 5 nA (product) | 0.4362 + 0.6443 VSTORE | 0.3499 + 0.7823 VSTORE |
+| 500 nA (whole-circuit bench only) | -0.2509 + 0.6364 VSTORE | -0.3702 + 0.7702 VSTORE |
 
-| VSTORE | Low crossover (4 beats 6) | High crossover (3 beats 4) | VTH_LO, VTH_HI at 5 nA | Jump at low, high | Spacing |
-|---|---|---|---|---|---|
-| 1.6 V | -13.76 dBm | -12.76 dBm | 1.564, 1.654 V | -57, -26 mV | 90 mV |
-| 2.0 V | -12.45 dBm | -11.66 dBm | 1.834, 1.904 V | +18, +30 mV | 69 mV |
-| 2.4 V | -11.40 dBm | -10.59 dBm | 2.087, 2.158 V | +88, +85 mV | 71 mV |
+| VSTORE | Low crossover | High crossover | LO, HI at 5 nA | Jumps at 5 nA (low, high) | Spacing at 5 nA | LO, HI at 500 nA | Jumps at 500 nA | Spacing at 500 nA | Mid level (500 nA bench) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.6 V | -12.87 dBm | -12.53 dBm | 1.464, 1.602 V | -5.4, +107.1 mV | 138 mV | 0.764, 0.863 V | +8.2, +67.7 mV | 98 mV | -12.27 dBm |
+| 2.0 V | -11.57 dBm | -11.34 dBm | 1.730, 1.914 V | +8.6, +163.4 mV | 183 mV | 1.028, 1.169 V | +17.3, +121.8 mV | 141 mV | -10.62 dBm |
+| 2.4 V | -10.53 dBm | -10.20 dBm | 1.980, 2.228 V | +15.6, +219.5 mV | 248 mV | 1.273, 1.479 V | +19.6, +176.9 mV | 205 mV | -9.21 dBm |
 
-A jump is VMON in four stages less VMON in six at the low crossover, and VMON in three less VMON in
-four at the high one. A positive jump is hysteresis; it must stay below the spacing, so that a
-change of setting does not carry VMON past the other threshold. At 2.0 V it does. At 2.4 V it does
-not, and the tool exits with that failure (kept in `benches/thresholds.inc`). At 1.6 V the negative
-jumps let the code cycle between six and four stages near the low crossover. Both ends are open
-(`signoff/pending`, `doc/design_notes.md`). The 5 nA levels are the 500 nA ones plus two decade
-steps of the monitor's bleed (0.33 V each, measured in the same runs), since the hold node at 5 nA
-settles too slowly to simulate at every point. The whole-circuit bench's mid level is the middle of
-the band where four stages are both best and reached from six: -13.26, -11.91 and -11.00 dBm at
-1.6, 2.0 and 2.4 V (at 2.4 V no such band exists, and the middle of the crossovers stands in).
+The low jump is VMON in four stages less VMON in six at the low crossover, and the high jump VMON in
+three less VMON in four at the high one; a positive jump is hysteresis, and it must stay below the
+spacing HI - LO. Every jump does so except the low jump at VSTORE 1.6 V and 5 nA, which is -5.4 mV,
+about 0.06 dB of negative hysteresis at VMON's 90 mV/dB there: in that narrow band of power the
+code can alternate between six and four stages. make thresholds exits with that failure (kept in
+`benches/thresholds.inc`); it is open in `signoff/pending`. The 5 nA runs still moved by up to
+0.94 mV/us at their ends. Because HI is read in three stages, decisions on falling power are taken
+at the crossovers and those on rising power come late by the jumps. The whole-circuit bench's mid
+level lies in the band where four stages are reached from six and held.
 
 The FSM has four states. State and THSEL change on the rising clock edge, and CS is sampled on
 the falling edge. The first sample after any change of THSEL or setting is ignored, so every
@@ -139,35 +183,41 @@ are off and the level shifters keep the T6 switch on, so only the passive rectif
 | S3 | 3 | HI | S3 | S4L |
 | S4L | 4 | LO | S4H | S6 |
 
+Each change between four and three stages passes through one clock with the T3 and T6 taps on and
+the T4 tap off (split open, ground switch open), so no path joins VSTORE to VSS and B3 follows the
+upper half down instead of being pulled to VSS under a charged stage 4; split_drive lets the split
+close only once the ground switch is off. After reset or PD the first two rising edges make no
+decision (BLANK_EDGES), which covers the comparator's wake-up and VMON's fall from its unbled level.
+
 The main chain holds the RF amplitude near VSTORE/2N plus a diode drop, so at equal power VMON
-would read higher with fewer stages. The monitor's bleed is switched with the setting (a seventh
-of a bias copy in six stages, one and a seventh in four, two and a half and a seventh in three) so that
-each setting reads alike at its crossover, with a small positive hysteresis.
+would read higher with fewer stages. In six stages the monitor's lowest diode returns to the
+chain's node N1 rather than to ground, which lifts VMON in six stages by N1's level (about VSTORE/6); its
+bleed is two bias copies in six and four stages and two and a half in three.
 
 ## CPU
 
-Measured from the rusage lines of the decks (`python3 -m tools.cpu_table`), as printed by the CI
-run named under Results (every bench at every corner of its rows, on eight cores; the planted
-fault's second whole-circuit run is not in it). That CI run took 3723 s of wall time.
+Measured from the rusage lines of the decks (`python3 -m tools.cpu_table`) of the runs named S
+under Results, which ran beside one another on eight cores (so a step may read slower than on an
+idle machine). CI prints the same table for its own run.
 
 | Bench | ngspice runs | Time steps | CPU s | ms per step |
 |---|---|---|---|---|
-| clamp | 6 | 134535 | 160 | 1.19 |
-| hold | 4 | 1068569 | 2755 | 2.58 |
-| pce | 32 | 2321861 | 5013 | 2.16 |
-| power | 1 | 65019 | 422 | 6.50 |
-| rect | 6 | 109044 | 125 | 1.15 |
-| sens | 6 | 360054 | 742 | 2.06 |
-| startup | 3 | 90042 | 105 | 1.16 |
-| system | 7 | 3126420 | 8121 | 2.60 |
-| trip | 30 | 102779 | 87 | 0.85 |
-| wake | 3 | 3442 | 3 | 0.83 |
+| system (7 runs: function_tt and function_corners) | 7 | 3639991 | 12123 | 3.33 |
+| pce (all six points; the two -10 dBm points from their second run) | 32 and 14 | 2490406 and 1043429 | 6121 and 3209 | 2.46, 3.08 |
+| hold | 4 | 1060583 | 3066 | 2.89 |
+| stress (slow_cold and fast_hot) | 8 | 405897 | 1114 | 2.75 |
+| sens (three corners) | 6 | 360054 | 689 | 1.91 |
+| clamp (three corners) | 18 | 387190 | 453 | 1.17 |
+| power | 1 | 47018 | 345 | 7.35 |
+| trip | 30 | 103843 | 79 | 0.76 |
+| wake | 3 | 3330 | 2 | 0.74 |
 
-A whole-circuit run (system) costs about 19 CPU minutes for 12 us, against the 8 minutes that the
-plan budgets, although its state logic already runs in d_cosim (the transistor FSM made a step 4.6
-times dearer) and its decks keep trtol at 7. Eight such runs (function_tt, function_corners at
-three corners and two VSTOREs, and the planted fault) take most of the CI run, which therefore
-runs at about an hour against its 30-minute aim, inside the 120-minute limit.
+A whole-circuit run now costs about 29 CPU minutes for 12 us (19 with the schematic core in the
+first cut), against the 8 that the plan budgets (design review D8), and the system bench is about
+half of the CI run's simulation time. The first pce run's two -10 dBm points outran the bench's
+20-minute limit, because a command ran four decisions and three settings one after another; the
+settings' PCE runs now go side by side and the limit is 45 minutes. The core's sign-off runs beside
+the macro's. CI's wall time is printed at the end of `.ci/run`.
 
 ## Repository
 
@@ -177,6 +227,9 @@ runs at about an hour against its 30-minute aim, inside the 120-minute limit.
 | `rtl/` | `stage_fsm.sv`, synthesised by `make` into `build/` |
 | `benches/` | one ngspice deck per bench, the board parts (`board.inc`) and the generated thresholds |
 | `tools/` | measurement code (PCE, trip points, crossovers, stage counts) and the pce bench |
-| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
+| `layout/` | `rect_core.py`, the klayout.db script that draws the core, and `plot.py`, which writes its PNG |
+| `flow/` | the stock OpenROAD-flow-scripts configuration for stage_fsm on ihp-sg13g2 and `run.sh` (the flow bench); the flow's `make lvs` fails as installed and is left out |
+| `signoff/` | `harvester.toml` and `core.toml` (the sign-off configurations), the locked limits, and `pending` |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a circuit fault caught by trip_error_lo, a layout fault caught by the core's LVS) |
 | `results/` | recorded runs and the output of `make thresholds` |
 | `doc/` | `design_review.rst` (review findings and their tests), `design_notes.md` (failures met and their fixes) |
