@@ -32,7 +32,19 @@ def test_bench_without_rusage_fails(tmp_path, capsys):
     write_log(tmp_path / "system/tt/run.log", 2000, 3.0)
     (tmp_path / "clamp/tt").mkdir(parents=True)
     (tmp_path / "clamp/tt/run.log").write_text("t6_max_v = 2.6\n")
+    (tmp_path / "clamp/tt/run.sp").write_text("clamp deck\n")
     assert cpu_table.main([str(tmp_path)]) == 1
+
     captured = capsys.readouterr()
     assert "| clamp | 0 | 0 | 0 | no rusage |" in captured.out
     assert "no rusage lines for clamp" in captured.err
+
+
+def test_bench_without_a_deck_is_listed_and_passes(tmp_path, capsys):
+    # The flow bench runs OpenROAD, not ngspice: its folder holds no deck and no rusage.
+    write_log(tmp_path / "system/tt/run.log", 2000, 3.0)
+    (tmp_path / "system/tt/run.sp").write_text("system deck\n")
+    (tmp_path / "flow/tt").mkdir(parents=True)
+    (tmp_path / "flow/tt/command.log").write_text("violations = 0\n")
+    assert cpu_table.main([str(tmp_path)]) == 0
+    assert "| flow | 0 | 0 | 0 | no ngspice deck |" in capsys.readouterr().out

@@ -25,6 +25,11 @@ def costs(spec_folder):
     return found
 
 
+def has_deck(folder):
+    """Whether any ngspice deck (*.sp) lies below a bench's folder."""
+    return any(folder.rglob("*.sp"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec_folder", nargs="?", default="build/signoff/harvester/spec")
@@ -36,9 +41,11 @@ def main(argv=None):
     print("| Bench | ngspice runs | Time steps | CPU s | ms per step |")
     print("|---|---|---|---|---|")
     for bench, (runs, steps, seconds) in found.items():
-        per_step = f"{1e3 * seconds / steps:.2f}" if steps else "no rusage"
+        per_step = (f"{1e3 * seconds / steps:.2f}" if steps else
+                    "no rusage" if has_deck(Path(args.spec_folder, bench)) else "no ngspice deck")
         print(f"| {bench} | {runs} | {steps} | {seconds:.0f} | {per_step} |")
-    missing = [bench for bench, (_, steps, _) in found.items() if not steps]
+    # A bench with no ngspice deck below it (the flow bench runs OpenROAD) has no rusage to read.
+    missing = [bench for bench, (_, steps, _) in found.items() if not steps and has_deck(Path(args.spec_folder, bench))]
     if not found or missing:
         print(f"cpu_table: no rusage lines for {', '.join(missing) or 'any bench'}", file=sys.stderr)
         return 1
