@@ -13,10 +13,11 @@ Comparator trip error on both thresholds
 * TIMING
 * VMON rises through each threshold at 10 mV/ms, where the comparator's 5 us delay adds 0.05 mV.
 * The low ramp runs on to 250 mV above LO, past HI at every VSTORE (spacing up to 248 mV at 5 nA),
-* so that a comparison with the wrong threshold still trips within the run and reads as an error.
+* and the high ramp starts below LO, so that a comparison with the wrong threshold still trips
+* within the run and reads as an error.
 .param span=60m slope=10 reach=250m
-.param ramp={2*span/slope} ramp_lo={(span+reach)/slope}
-.param t1=200u t2={t1+ramp_lo+100u} t3={t2+300u} tstop={t3+ramp+50u}
+.param ramp_lo={(span+reach)/slope} ramp_hi={(vth_hi-vth_lo+2*span)/slope}
+.param t1=200u t2={t1+ramp_lo+100u} t3={t2+300u} tstop={t3+ramp_hi+50u}
 
 * SUPPLIES
 * VMAX is VSTORE, as in the six-stage setting.
@@ -43,9 +44,9 @@ rhi VTH_HI_DRIVE VTH_HI 10k
 xmux VTH_LO VTH_HI VTHS SEL SELB VSTORE 0 thr_mux
 
 * MONITOR VOLTAGE
-* Low threshold first. Then SEL switches and VMON steps to just below the high threshold.
+* Low threshold first. Then SEL switches and VMON steps back below the low threshold and rises through the high one.
 vmon VMON_DRIVE 0 pwl(0 {vth_lo-span} {t1} {vth_lo-span} {t1+ramp_lo} {vth_lo+reach} {t2} {vth_lo+reach}
-+ {t2+10u} {vth_hi-span} {t3} {vth_hi-span} {t3+ramp} {vth_hi+span})
++ {t2+10u} {vth_lo-span} {t3} {vth_lo-span} {t3+ramp_hi} {vth_hi+span})
 rmon VMON_DRIVE VMON {rmon}
 cmon VMON 0 {cmon}
 
