@@ -32,7 +32,3 @@ def test_row_lines_are_kept():
     rows = mismatch.row_lines(case_text("mismatch_trip.txt"))
     assert len(rows) == 2 and rows[0].startswith("row trip_error_lo")
 
-
-def test_nominal_line_skips_the_mismatch_line():
-    text = "vmon tt crossover=1.0 mismatch: vmon_v=1.0..1.1(sigma 0.01)\nvmon tt crossover=1.0 offset_db=0.5: vmon_v=1.2345\n"
-    assert mismatch.nominal_line(text, "vmon", "tt") == {"vmon_v": 1.2345}

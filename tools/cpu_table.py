@@ -40,12 +40,12 @@ def main(argv=None):
     found = costs(args.spec_folder)
     print("| Bench | ngspice runs | Time steps | CPU s | ms per step |")
     print("|---|---|---|---|---|")
-    for bench, (runs, steps, seconds) in found.items():
-        per_step = (f"{1e3 * seconds / steps:.2f}" if steps else
-                    "no rusage" if has_deck(Path(args.spec_folder, bench)) else "no ngspice deck")
-        print(f"| {bench} | {runs} | {steps} | {seconds:.0f} | {per_step} |")
     # A bench with no ngspice deck below it (the flow bench runs OpenROAD) has no rusage to read.
-    missing = [bench for bench, (_, steps, _) in found.items() if not steps and has_deck(Path(args.spec_folder, bench))]
+    decks = {bench: has_deck(Path(args.spec_folder, bench)) for bench in found}
+    for bench, (runs, steps, seconds) in found.items():
+        per_step = f"{1e3 * seconds / steps:.2f}" if steps else "no rusage" if decks[bench] else "no ngspice deck"
+        print(f"| {bench} | {runs} | {steps} | {seconds:.0f} | {per_step} |")
+    missing = [bench for bench, (_, steps, _) in found.items() if not steps and decks[bench]]
     if not found or missing:
         print(f"cpu_table: no rusage lines for {', '.join(missing) or 'any bench'}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ Runs, each with signoff's fixed seeds:
     500 nA, VSTORE 2.0 V at tt), and the nominal VMON 0.5 dB either side of each crossover for its
     slope in mV per dB.
 Writes results/mismatch.md with the command, date and figures of each run, and the threshold accuracy
-in dB: 3 sigma of VMON, of the trip error and of both together, each divided by VMON's slope.
+in dB: 3 sigma of VMON, and of VMON and the trip error together, each divided by VMON's slope.
 Exits non-zero if any run gives no figures.
 """
 
@@ -18,6 +18,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+from tools.crossings import figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/harvester.toml"
@@ -38,15 +40,6 @@ def mismatch_line(text, bench, corner):
             if not found:
                 raise ValueError(f"unparsed mismatch line: {line.strip()}")
             return found
-    return {}
-
-
-def nominal_line(text, bench, corner):
-    """{figure: value} from the line 'BENCH CORNER ...: name=value, ...' of a run without samples."""
-    for line in text.splitlines():
-        match = re.match(rf"^{bench} {corner}\b[^:]*:\s*(.*)$", line.strip())
-        if match and "mismatch" not in line:
-            return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", match[1])}
     return {}
 
 
@@ -111,7 +104,7 @@ def main(argv=None):
                     raise ValueError("no vmon_v samples")
                 vmon_sigma[label.split()[0]] = (found["vmon_v"], command)
             else:
-                found = nominal_line(text, bench, corner)
+                found = figures(text, bench, corner)
                 if "vmon_v" not in found:
                     raise ValueError("no vmon_v")
                 name, offset = label.split()[0], float(label.split()[1])

@@ -71,8 +71,8 @@ both ends, were run there only, and no row was run at other VSTORE values.
 | tracking_gain_m6dbm | at least 3 points | 12.92 points | 11.62 points | 14.38 points | S |
 | active_power (tt) | at most 100 nW | 76.84 nW | | | S |
 | pd_power (tt) | at most 10 nW | 8.47 nW | | | S |
-| trip_error_lo, 3 sigma of 30 samples | within 50 mV | -15.15 mV | 15.58 mV (M) | -15.84 mV (M) | S, M |
-| trip_error_hi, 3 sigma of 30 samples | within 50 mV | 15.45 mV | 16.12 mV (M) | -15.09 mV (M) | S, M |
+| trip_error_lo, 3 sigma of 30 samples | within 50 mV | -15.15 mV (also in CI of c439d6e, with the trip bench's longer ramps) | 15.58 mV (M) | -15.84 mV (M) | S, M |
+| trip_error_hi, 3 sigma of 30 samples | within 50 mV | 15.45 mV (also in CI of c439d6e) | 16.12 mV (M) | -15.09 mV (M) | S, M |
 | wakeup | at most 50 us | 23.07 us | 24.70 us | 17.69 us | S |
 | function_tt | 4 windows | 4 (6, 4, 3, 6) | | | S |
 | function_corners, VSTORE 1.6 V | 4 windows | 4 (6, 4, 3, 6) | 2 (3, 6, 3, 6), missed | 3 (6, 6, 3, 6), missed | S |
