@@ -158,7 +158,10 @@ schematic runs. The fixes below were then reviewed once more by reading (next ta
        plus the high jump. make thresholds checks that both jumps lie between 0 and HI - LO. On the
        extracted core (make thresholds, 2026-12-24) every jump passes at 500 nA (+8 to +177 mV) and
        at 5 nA except the low jump at VSTORE 1.6 V, 5 nA: -5.4 mV, about 0.06 dB of negative
-       hysteresis (open, signoff/pending).
+       hysteresis (open, signoff/pending). function_corners is met at 2.4 V at every corner but
+       misses at 1.6 V at slow_cold and fast_hot, where VMON follows the corner by more than the
+       0.30 dB between the crossovers allows; three recorded attempts, the last a monitor diode
+       screen (results/function_corners_attempts.md), leave it pending.
      - make thresholds (results/thresholds.csv); function_corners; hold
    * - D2
      - Monitor diode leakage (6.9 nA for one 0.13 um diode at ff and 70 C) against a 0.71 nA

@@ -98,8 +98,9 @@ and every part not built, is in `signoff/pending`, which CI prints; only SIGNOFF
 Recorded runs outside CI: `results/thresholds.csv` (make thresholds), `results/monitor_5n.md`
 (make monitor5n), `results/crossings.md` (make crossings), `results/mismatch.md` (make mismatch),
 `results/wake_blank.txt` (PD falling 1 dB below the low crossover at 5 nA, slow_cold),
-`results/stress_attempts.md` and `results/thresholds_attempts.md` (three attempts each at a missed
-figure), `results/function_corners.md`, and the first cut's `results/r1_tapped_three_stage.txt` and
+`results/stress_attempts.md`, `results/thresholds_attempts.md` and
+`results/function_corners_attempts.md` (three attempts each at a missed figure),
+`results/function_corners.md`, and the first cut's `results/r1_tapped_three_stage.txt` and
 `results/r2_well_tie.txt`.
 
 ## Tools and set-up

@@ -67,5 +67,5 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 - **lv diodes on the RF line see twice its amplitude (open).** The stress bench at tt, 0 dBm, VSTORE 2.4 V read 1.82 V across the monitor's first diode in four stages and 1.80 V in three, against 1.5 V, and 1.77 V across the idle pair's stage 6 during the sequence 6, 4, 3, 4, 6. The main chain pins the RF amplitude near VSTORE/2N plus a diode drop, and each diode coupled to the line through its pump sees the peak-to-peak swing. An hv nMOS limiter at RF (attempt 2, 1dd57cd) took 0.1 V off, and a capacitive divider on the monitor's pumped nodes with it (attempt 3, ee2a9bf) brought the worst figure to 1.57 V, now on the idle pair (results/stress_attempts.md). Neither meets 1.5 V, and both change VMON and the input that make thresholds and the decision rows were run on, so the product keeps attempt 1's circuit and stress_lv_vds and stress_lv_vgs stay pending. Next: hv diodes in the monitor and the idle pair, or a limiter that clamps below 0.75 V, with make thresholds run again.
 - **The pce command outran its 20 minutes.** Where the two starts end in different settings (four stages from S6 and three from S3 at -10 dBm, tt and fast_hot, VSTORE 2.0 V), the command runs four decisions and then the three settings one after another, and on the extracted core it had not finished after 20 minutes (signoff sim pce, 2026-12-24, on a loaded machine). The bench's limit is now 45 minutes, as are the system and hold benches'.
 - **The core row misses at two crossings (open).** The core alone at -10 dBm in three stages gave 11.06 % at ss, 0 C with VSTORE 2.4 V and 12.85 % at ss with bcs passives and VSTORE 2.0 V, against 15 % (make crossings, 2026-12-24; results/crossings.md); it gives 15.45 % at slow_cold, VSTORE 2.0 V. Not analysed yet: the three-stage step at 2.4 V is 0.8 V per stage, and bcs passives move the core's capacitance against the fixed board match. Listed in signoff/pending.
-- **function_corners misses at VSTORE 1.6 V at slow_cold and fast_hot (open).** On the extracted core with the thresholds of 2026-12-24, the whole-circuit run read 6, 4, 3, 6 at tt at both ends of the range and at slow_cold and fast_hot at 2.4 V, but 3, 6, 3, 6 at slow_cold and 6, 6, 3, 6 at fast_hot with VSTORE 1.6 V (results/function_corners.md). The thresholds are typical VMON levels, and VMON at equal power follows the corner (1.177, 1.105 and 1.060 V at slow_cold, tt and fast_hot in six stages at -10 dBm, VSTORE 2.0 V, 500 nA), because the 0.35 um monitor diodes move less than the chain's 0.13 um diodes; the 98 mV four-stage band at 1.6 V is too narrow to absorb it. Not fixed: the fix is a monitor that tracks the chain's corner (diodes of the chain's length with their leakage bled, or a replica of stage 1), which needs make thresholds and every decision row again.
+- **function_corners misses at VSTORE 1.6 V at slow_cold and fast_hot (open).** On the extracted core with the thresholds of 2026-12-24, the whole-circuit run read 6, 4, 3, 6 at tt at both ends of the range and at slow_cold and fast_hot at 2.4 V, but 3, 6, 3, 6 at slow_cold and 6, 6, 3, 6 at fast_hot with VSTORE 1.6 V (results/function_corners.md). The thresholds are typical VMON levels, and VMON at equal power follows the corner (1.177, 1.105 and 1.060 V at slow_cold, tt and fast_hot in six stages at -10 dBm, VSTORE 2.0 V, 500 nA), because the 0.35 um monitor diodes move less than the chain's 0.13 um diodes; the 98 mV four-stage band at 1.6 V is too narrow to absorb it. Attempt 3 redrew the monitor's diodes and screened VMON at the 1.6 V crossovers at each corner (results/function_corners_attempts.md). No geometry tracks at both corners: 0.13 um diodes bring slow_cold to +14 mV of tt but put fast_hot at +80 mV, 0.35 um diodes do the reverse (+152 and -14 mV), and the row tolerates about 14 mV, because the two typical crossovers lie only 0.30 dB apart at 1.6 V and VMON moves 92 mV/dB there. The product keeps the 0.35 um diodes and the row stays pending after three recorded attempts. A threshold pair that follows the corner (a replica stage setting LO and HI) would change the pins, since the bench supplies the thresholds.
 - **The planted mux fault gave no figure instead of a failing one.** With the thresholds of 2026-12-24 the spacing at VSTORE 2.0 V, 5 nA is 183 mV, while the trip bench's low ramp ended 60 mV above LO, so a comparator that compared with HI never tripped and every sample ended in an error, which signoff does not count as the row failing (CI run of e7d9704, 2026-12-24). The low ramp now runs on to 250 mV above LO and the high ramp starts below LO: with 2 samples at tt the nominal rows read -15.8 and -15.1 mV and the planted fault 202 and -206 mV (signoff sim trip on the tree and on a patched copy, 2026-12-24). In the same run the CPU table failed on the flow bench, which runs no ngspice; a bench with no deck is now listed as such.
