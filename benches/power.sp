@@ -11,7 +11,7 @@ Active and power-down draw of the macro from both rails, no RF
 
 .param tclk={1/32.768k} tpd=300u tstop=445u
 * Monitor output resistance at the four-stage bleed, from results/monitor_m6dbm.txt
-.param rmon=25meg
+.param rmon=18meg
 
 * RF PORT, IDLE
 rsource PORT 0 50

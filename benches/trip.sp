@@ -8,7 +8,7 @@ Comparator trip error on both thresholds
 .include thresholds.inc
 
 .param vth_lo={vth_lo_5n} vth_hi={vth_hi_5n}
-.param rmon=25meg cmon=0.1p   $ monitor output resistance at the four-stage bleed (results/monitor_m6dbm.txt) and hold capacitance
+.param rmon=18meg cmon=0.1p   $ monitor output resistance at the four-stage bleed (results/monitor_m6dbm.txt) and hold capacitance
 
 * TIMING
 * VMON rises through each threshold at 10 mV/ms, where the comparator's 5 us delay adds 0.05 mV.

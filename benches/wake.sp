@@ -7,9 +7,9 @@ Comparator wake-up from power-down
 .include board.inc
 .include thresholds.inc
 
-* Settled monitor at -6 dBm in six stages (5 nA bias): 2.2025 V behind 198 MOhm, from the recorded
+* Settled monitor at -6 dBm in six stages (5 nA bias): 2.2151 V behind 18 MOhm, from the recorded
 * run in results/monitor_m6dbm.txt. After PD falls the FSM is in S6, so the low threshold is selected.
-.param vmon_settled=2.2025 rmon=198meg cmon=0.1p vth_lo={vth_lo_5n} vth_hi={vth_hi_5n}
+.param vmon_settled=2.2151 rmon=18meg cmon=0.1p vth_lo={vth_lo_5n} vth_hi={vth_hi_5n}
 .param tfall=20u tstop=200u
 
 * SUPPLIES

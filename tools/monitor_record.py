@@ -1,9 +1,10 @@
 """Recorded monitor run at -6 dBm in six stages: settled VMON and output resistance at the 5 nA bias.
 
-Writes results/monitor_m6dbm.txt, which the wake and power benches cite.
+Writes results/monitor_m6dbm.txt, which the wake, trip and power benches cite.
 """
 
 import argparse
+import concurrent.futures
 import datetime
 import math
 import sys
@@ -11,9 +12,10 @@ from pathlib import Path
 
 from tools import analog, thresholds
 
-# Copies of NB bled in each setting, from spice/monitor.spice: a stack of seven in six stages,
-# one copy more in four, two and a half more in three.
-BLEED_COPIES = {6: 1 / 7, 4: 1 / 7 + 1, 3: 1 / 7 + 2.5}
+# Copies of NB bled in each setting, from spice/monitor.spice: two in every setting and a stack of
+# two more (half a copy) in three stages.
+BLEED_COPIES = {6: 2, 4: 2, 3: 2.5}
+CORE = "build/extracted/rect_core_merged.spice"
 
 
 def main(argv=None):
@@ -21,36 +23,45 @@ def main(argv=None):
     parser.add_argument("--prf-dbm", type=float, default=-6.0)
     parser.add_argument("--vstore", type=float, default=2.0)
     parser.add_argument("--folder", default="build/monitor_record")
+    parser.add_argument("--core", default=CORE, help="rect_core from this extracted netlist")
     args = parser.parse_args(argv)
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     thresholds.spiceinit(folder)
+    core = analog.ROOT / args.core
+    if not core.is_file():
+        print(f"monitor_record: no extracted core at {core} (make extracted)", file=sys.stderr)
+        return 1
+    thresholds.CELLS = thresholds.cells_with_core(core)
+    thresholds.FLAT_CORE = analog.core_is_flat(core.read_text())
+    start = 0.55 * args.vstore
     try:
-        six, six_drift = thresholds.vmon(folder, args.vstore, 6, args.prf_dbm, "500n")
-        four, _ = thresholds.vmon(folder, args.vstore, 4, args.prf_dbm, "500n")
-        four_slow, _ = thresholds.vmon(folder, args.vstore, 4, args.prf_dbm, "50n")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+            runs = [pool.submit(thresholds.vmon, folder, args.vstore, stages, args.prf_dbm, ibias, start)
+                    for stages, ibias in ((6, "500n"), (4, "500n"), (4, "50n"))]
+            (six, six_drift), (four, _), (four_slow, _) = (run.result() for run in runs)
+        decade = four_slow - four
     except (analog.RunError, thresholds.waves.WaveError) as error:
         print(f"monitor_record: {error}", file=sys.stderr)
         return 1
-    decade = four_slow - four
     level = six + 2 * decade
     bleeds = {stages: 5e-9 * copies for stages, copies in BLEED_COPIES.items()}
     resistances = {stages: decade / math.log(10) / bleed for stages, bleed in bleeds.items()}
     text = f"""Monitor voltage and output resistance at {args.prf_dbm:g} dBm, six stages, 5 nA bias
 Command: python3 -m tools.monitor_record (tt, 27 C, VSTORE {args.vstore:g} V), {datetime.date.today().isoformat()}
-Circuit: harvester_analog schematic with wire loads, board source and L-match
+Circuit: harvester_analog with rect_core from {args.core} and every other block as its schematic, board source and L-match
 
 | Quantity | Value |
 |---|---|
 | VMON, six stages, 500 nA bias | {six:.4f} V (drift {six_drift:.3g} mV/us at the end of the run) |
 | VMON step per decade of bleed, four stages, 500 to 50 nA | {decade:.4f} V |
 | VMON, six stages, 5 nA bias | {level:.4f} V |
-| Bleed at 5 nA in six, four and three stages | {bleeds[6] * 1e9:.3f}, {bleeds[4] * 1e9:.2f}, {bleeds[3] * 1e9:.1f} nA |
+| Bleed at 5 nA in six, four and three stages | {bleeds[6] * 1e9:.1f}, {bleeds[4] * 1e9:.1f}, {bleeds[3] * 1e9:.1f} nA |
 | Output resistance at those bleeds | {resistances[6] / 1e6:.0f}, {resistances[4] / 1e6:.0f}, {resistances[3] / 1e6:.0f} MOhm |
 
 The hold node settles with tens of microseconds at 5 nA, so the 5 nA level is the 500 nA level plus
-two decade steps, as in make thresholds. Each output resistance is the decade step over ln(10)
-times that setting's bleed, the slope of VMON against bleed current in weak inversion.
+two decade steps rather than a run of its own. Each output resistance is the decade step over
+ln(10) times that setting's bleed, the slope of VMON against bleed current in weak inversion.
 """
     (analog.ROOT / "results/monitor_m6dbm.txt").write_text(text)
     print(text)

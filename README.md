@@ -57,7 +57,9 @@ on the circuits of this commit's parent tree, 2026-12-23/24:
   layout and schematic have not changed since. It ended in SIGNOFF PASS.
 - **F**: `signoff sim signoff/harvester.toml flow`, 2026-12-24.
 - **M**: `python3 -m tools.mismatch` (make mismatch), 2026-12-24: the trip rows' 30 samples at slow_cold and
-  fast_hot (`results/mismatch.md`).
+  fast_hot, and 30 samples of VMON in four stages at each typical crossover (`results/mismatch.md`).
+  VMON's 3 sigma is 0.35 dB of input power at the low crossover and 0.37 dB at the high one, and
+  0.39 and 0.40 dB with the trip error added (tt, 500 nA, VSTORE 2.0 V, extracted core).
 
 VSTORE is 2.0 V unless the row names it; rows that the specification sets at one VSTORE, or at
 both ends, were run there only, and no row was run at other VSTORE values.
