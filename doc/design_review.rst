@@ -61,7 +61,7 @@ First review
        code cycles at constant power.
      - medium
      - The first sample after any change of THSEL or setting is ignored.
-     - hold; the logic bench's late-comparator case is not built yet (pending)
+     - hold; the logic bench's late_comparator cases (25 and 40 us comparator delay)
    * - R7
      - The pce bench reads the comparator while the 5 nA hold node is still 150 mV low.
      - medium
@@ -203,7 +203,8 @@ schematic runs. The fixes below were then reviewed once more by reading (next ta
        blanking (BLANK_EDGES, two rising edges) is checked by a recorded run at 5 nA, slow_cold,
        1 dB below the low crossover. That run (74 us of the whole circuit, about three CPU hours)
        was stopped unfinished on 2026-12-24 to leave the cores to CI; it is pending.
-     - results/wake_blank.txt (pending)
+     - results/wake_blank.txt (pending); the logic bench's blanking cases check the count of
+       blanked edges against a model of the wake-up, not the analog recovery
    * - D6
      - VMAX sags below VSTORE at slow_cold in four stages.
      - medium

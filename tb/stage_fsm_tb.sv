@@ -21,13 +21,15 @@ module stage_fsm_tb;
     localparam real FALL_V_PER_NS = 10.0e-6;     // bleed over hold cap, 10 mV/us
     localparam real STEP_NS = 200.0;
 
-    // Powers of the whole-circuit sequence and the edges of the model's four-stage band.
+    // WHOLE-CIRCUIT POWERS
+    // MID_DBM lies in the model's four-stage band, which runs from -11.45 to -9.50 dBm.
     localparam real LOW_DBM = -14.0;
     localparam real MID_DBM = -10.5;
     localparam real HIGH_DBM = -6.0;
 
     // DRIVE CLASSES
     localparam int D6 = 0, D4 = 1, D_IN = 2, D3 = 3, D_OUT = 4, D_BAD = 5;
+    string class_names[6] = '{"6", "4", "step into three", "3", "step out of three", "illegal"};
 
     // STATES AS SEEN ON STAGES AND THSEL
     localparam int S6 = 0, S4H = 1, S3 = 2, S4L = 3, S_BAD = 4;
@@ -243,7 +245,7 @@ module stage_fsm_tb;
         if (running && rst_n && !pd) begin
             now = class_now();
             if (!legal_step(last_class, now))
-                fail($sformatf("drive class %0d followed %0d at a rising edge", now, last_class));
+                fail($sformatf("drive %s followed %s at a rising edge", class_names[now], class_names[last_class]));
             if ({stages, thsel} !== previous) begin
                 decisions++;
                 if (!sample_trusted)

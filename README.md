@@ -13,7 +13,7 @@ Converter System for Ultra-Low-Power Wireless Sensor Nodes with Efficient MPPT C
 The rectifier core (rect_core: the Dickson chain, tap switches, clamp and max_select) is drawn by
 `layout/rect_core.py` and simulated from its extraction; every other block is a transistor
 schematic. Each block is checked at the three corners of the specification and at both ends of
-the VSTORE range. The Verilog-A model, the logic bench and the datasheet are not built yet
+the VSTORE range. The Verilog-A model and the datasheet are not built yet
 (`signoff/pending`).
 
 ![rect_core layout](doc/rect_core_layout.png)
@@ -58,6 +58,7 @@ on the circuits of this commit's parent tree, 2026-12-23/24:
 - **F**: `signoff sim signoff/harvester.toml flow`, 2026-12-24.
 - **M**: `python3 -m tools.mismatch` (make mismatch), 2026-12-24: the trip rows' 30 samples at slow_cold and
   fast_hot (`results/mismatch.md`).
+- **L**: `signoff sim signoff/harvester.toml logic`, 2026-12-24 (the logic testbench below).
 
 VSTORE is 2.0 V unless the row names it; rows that the specification sets at one VSTORE, or at
 both ends, were run there only, and no row was run at other VSTORE values.
@@ -87,7 +88,8 @@ both ends, were run there only, and no row was run at other VSTORE values.
 | core_pce_m10dbm (core alone, three stages) | at least 15 % | 22.12 % (drift 0.011 %) | 15.45 % (0.025 %) | 30.32 % (0.008 %) | K |
 | core DRC (kit deck), LVS | clean | clean, match | | | K |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0; at least 0 ns | 0; 5085.1 ns; 0.133 ns | | | F |
-| model_agreement, logic_bench | | not built | | | |
+| logic_bench (no corner) | at most 0 failures | 0 | | | L |
+| model_agreement | | not built | | | |
 
 The stress figures are the worst of cases 6, 4, 3 and the sequence 6, 4, 3, 4, 6. The pce bench
 decides the setting at 500 nA from S6 and from S3 and reports the worse start; at -10 dBm, tt and
@@ -195,6 +197,76 @@ would read higher with fewer stages. In six stages the monitor's lowest diode re
 chain's node N1 rather than to ground, which lifts VMON in six stages by N1's level (about VSTORE/6); its
 bleed is two bias copies in six and four stages and two and a half in three.
 
+## Logic testbench
+
+The logic bench (`bash tb/run.sh`, the `logic` bench of `signoff/harvester.toml`) runs `make rtl
+cosim` and then two Icarus testbenches, each on `rtl/stage_fsm.sv` and on the flat gate netlist
+`build/stage_fsm_flat.v` that the whole-circuit run uses. The clock gate's model comes from
+`benches/stage_fsm_cosim.v` in both. It prints one line per run and `failures = N`, the sum. It
+exits non-zero when a compile or a run fails or a run prints no count, and the testbenches print
+their count only once every case has run.
+
+`tb/stage_fsm_tb.sv` drives stage_fsm through a model of the analog side at VSTORE 2.0 V and 5 nA:
+
+- VMON in four stages crosses VTH_LO (1.730 V) at -11.57 dBm and rises 90 mV/dB. Six stages read
+  8.6 mV lower and three stages 163.4 mV higher, and VTH_HI is 1.914 V (the 5 nA row of the
+  threshold table above).
+- The comparator has 5 mV of hysteresis and a transport delay of 10 us, or 25 and 40 us in the
+  late cases. With PD high its output is low, and for 30 us after PD falls it answers high, the
+  plan's wake-up target. VMON carries 0.3 V of unbled excess in power-down, which falls at
+  10 mV/us.
+
+Every output is compared an eighth of a period after each clock edge, and 10 ns after each change of
+PD or RST_N, with `tb/stage_reference.sv`, a cycle model written from the state table and the
+rules of the Operation section. Since both see the comparator that the design drives, the
+comparison stops at the first mismatch in a case and resumes after the next reset. Independent
+of the reference, we check that:
+
+- outputs change only at a rising edge of the gated clock, or when reset or PD is asserted;
+- the gated clock never rises with PD high;
+- a decision (a change of STAGES or THSEL) never uses a sample taken less than the comparator's
+  delay after the last change of the switch drive or THSEL, or less than 30 us after PD fell;
+- the switch drive is always one of the five legal codes below, and from one rising edge to the
+  next it changes only along the arrows 6 to 4, 4 to 6, 4 to the step into three, that step to
+  3, 3 to the step out of three, and that step to 4. Each step lasts exactly one clock. In reset
+  and power-down the drive is the six-stage code.
+
+| Code | EN6 | EN4 | EN3 | ES | EG |
+|---|---|---|---|---|---|
+| 6 | 1 | 0 | 0 | 0 | 0 |
+| 4 | 0 | 1 | 0 | 0 | 0 |
+| step into three | 0 | 0 | 1 | 1 | 0 |
+| 3 | 0 | 0 | 1 | 1 | 1 |
+| step out of three | 0 | 0 | 1 | 0 | 0 |
+
+So EN4 is never high with EN3, the ground switch closes a clock after the split opens, and the T4
+tap closes a clock after the ground switch opens and the split closes. The order of ES and EG
+within that edge is left to split_drive.
+
+| Case | What it runs | Pass condition |
+|---|---|---|
+| whole_circuit | -14, -10.5, -6 and -14 dBm, six clocks each | STAGES 6, 4, 3, 6 at the window ends |
+| hold_from_six, hold_from_three | constant power at -11.62, -11.58, -11.50, -11.43, -11.40, -11.35, -9.52 and -9.47 dBm, reached from reset at -14 dBm and from three stages | after 12 clocks, 24 clocks without a change of STAGES (S4H and S4L may alternate) |
+| late_comparator | comparator delay 25 and 40 us: the whole-circuit sequence with ten-clock windows, then -10.5 and -11.40 dBm held | as above, with the stale-sample rule |
+| reset_in, pd_in | reset or PD in S6, S4H, S3, S4L and in both steps, at phases from 0.125 to 0.85 of a period, held three clocks with the comparator stuck high, then released at another phase with the power at -6 dBm | S6 at once, S6 at the first two rising edges after release, S4H at the third |
+| blanking_reset, blanking_pd | release at phases 0.125, 0.4, 0.6 and 0.85 of a period at -6 dBm | as above |
+
+`tb/stage_fsm_reset_tb.sv` is the reset test. Two copies of stage_fsm start with their flops
+unknown and the clock running; the test fails unless their outputs read X before the first clear.
+One copy is then cleared by RST_N and the other by PD, and a fixed-seed LFSR drives CS for 40
+clocks. Then the controls are swapped, and at the end both are applied together. After the first
+clear every output of both copies is checked every sixteenth of a period, and any X or Z fails.
+
+The run of 2026-12-24 (`signoff sim signoff/harvester.toml logic`) gave 0 failures on the RTL and
+on the netlist, with 39 cases, 2497 comparisons and 260 decisions in each testbench run. The
+planted fault `tests/faults/logic_stale_threshold_sample.patch` leaves THSEL out of the
+stale-sample flag. On a patched copy the same command gave 90 failures (45 on each view),
+among them decisions in the late cases that used a sample 15.3 us old against a 25 us comparator.
+
+Note that two blanked edges leave at least 1.5 periods (45.8 us) between PD falling and the first
+sample used. This covers the wake-up measured by the wake bench (at most 24.70 us), but not a
+wake-up near the specification's 50 us.
+
 ## CPU
 
 Measured from the rusage lines of the decks (`python3 -m tools.cpu_table`) of the runs named S
@@ -226,11 +298,12 @@ the macro's. CI's wall time is printed at the end of `.ci/run`.
 |---|---|
 | `spice/` | one hand-written subcircuit per block; `harvester_analog` and `harvester` are the two top levels |
 | `rtl/` | `stage_fsm.sv`, synthesised by `make` into `build/` |
+| `tb/` | the logic testbench, its reference model, the reset test and `run.sh` (the logic bench) |
 | `benches/` | one ngspice deck per bench, the board parts (`board.inc`) and the generated thresholds |
 | `tools/` | measurement code (PCE, trip points, crossovers, stage counts) and the pce bench |
 | `layout/` | `rect_core.py`, the klayout.db script that draws the core, and `plot.py`, which writes its PNG |
 | `flow/` | the stock OpenROAD-flow-scripts configuration for stage_fsm on ihp-sg13g2 and `run.sh` (the flow bench); the flow's `make lvs` fails as installed and is left out |
 | `signoff/` | `harvester.toml` and `core.toml` (the sign-off configurations), the locked limits, and `pending` |
-| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a circuit fault caught by trip_error_lo, a layout fault caught by the core's LVS) |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a circuit fault caught by trip_error_lo, a layout fault caught by the core's LVS, and a logic fault caught by logic_bench) |
 | `results/` | recorded runs and the output of `make thresholds` |
 | `doc/` | `design_review.rst` (review findings and their tests), `design_notes.md` (failures met and their fixes) |
