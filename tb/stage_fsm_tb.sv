@@ -234,20 +234,28 @@ module stage_fsm_tb;
         sample_trusted = sample_age >= delay_ns && (!was_down || $realtime - pd_fall >= WAKE_NS);
     end
 
+    // Changes seen, by class and by state, so that a run which never exercised one fails.
+    int class_changes[6][6];
+    int state_changes[5][5];
+
     always @(posedge dut.gclk) begin
         logic [2:0] previous;
+        int         previous_state;
         int         now;
 
-        last_rise = $realtime;
-        previous    = {stages, thsel};
+        last_rise      = $realtime;
+        previous       = {stages, thsel};
+        previous_state = state_now();
         if (running && pd) fail("gated clock rose with PD high");
         #1;
         if (running && rst_n && !pd) begin
             now = class_now();
             if (!legal_step(last_class, now))
                 fail($sformatf("drive %s followed %s at a rising edge", class_names[now], class_names[last_class]));
+            class_changes[last_class][now]++;
             if ({stages, thsel} !== previous) begin
                 decisions++;
+                state_changes[previous_state][state_now()]++;
                 if (!sample_trusted)
                     fail($sformatf("decision used a sample taken %0.1f us after a change, inside the comparator's %0.1f us",
                                    sample_age / 1.0e3, delay_ns / 1.0e3));
@@ -394,6 +402,8 @@ module stage_fsm_tb;
     endtask
 
     // CASES
+    string state_names[5] = '{"S6", "S4H", "S3", "S4L", "illegal"};
+    int    table_changes[6][2] = '{'{S6, S4H}, '{S4H, S3}, '{S4H, S4L}, '{S3, S4L}, '{S4L, S4H}, '{S4L, S6}};
     real near_powers[8] = '{-11.62, -11.58, -11.50, -11.43, -11.40, -11.35, -9.52, -9.47};
     real late_delays[2] = '{25.0e3, 40.0e3};
     real phases[4]      = '{0.125, 0.4, 0.6, 0.85};
@@ -455,11 +465,18 @@ module stage_fsm_tb;
                 end_case();
             end
 
+        // COVERAGE
         running = 1'b0;
-        if (checks == 0 || decisions == 0 || cases == 0) begin
-            $display("no comparison was made");
-            failures++;
-        end
+        case_name     = "coverage";
+        case_failures = 0;
+        if (checks == 0 || decisions == 0 || cases == 0) fail("no comparison was made");
+        for (int from = D6; from <= D_OUT; from++)
+            for (int to = D6; to <= D_OUT; to++)
+                if (from != to && legal_step(from, to) && class_changes[from][to] == 0)
+                    fail($sformatf("drive change from %s to %s never seen", class_names[from], class_names[to]));
+        foreach (table_changes[i])
+            if (state_changes[table_changes[i][0]][table_changes[i][1]] == 0)
+                fail($sformatf("state change from %s to %s never seen", state_names[table_changes[i][0]], state_names[table_changes[i][1]]));
         $display("cases %0d, comparisons %0d, decisions %0d", cases, checks, decisions);
         $display("failures = %0d", failures);
         $finish;
