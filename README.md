@@ -204,7 +204,9 @@ cosim` and then two Icarus testbenches, each on `rtl/stage_fsm.sv` and on the fl
 `build/stage_fsm_flat.v` that the whole-circuit run uses. The clock gate's model comes from
 `benches/stage_fsm_cosim.v` in both. It prints one line per run and `failures = N`, the sum. It
 exits non-zero when a compile or a run fails or a run prints no count, and the testbenches print
-their count only once every case has run.
+their count only once every case has run. `tests/test_logic_bench.py` runs the script on copies
+with a testbench that prints no count, two counts, stops or does not compile, and with RTL that
+does not synthesise, and expects each to fail without a count.
 
 `tb/stage_fsm_tb.sv` drives stage_fsm through a model of the analog side at VSTORE 2.0 V and 5 nA:
 
@@ -230,6 +232,9 @@ of the reference, we check that:
   next it changes only along the arrows 6 to 4, 4 to 6, 4 to the step into three, that step to
   3, 3 to the step out of three, and that step to 4. Each step lasts exactly one clock. In reset
   and power-down the drive is the six-stage code.
+
+A run also fails unless it has made every one of those six drive changes and each of the six
+state changes of the table that show on STAGES and THSEL at least once.
 
 | Code | EN6 | EN4 | EN3 | ES | EG |
 |---|---|---|---|---|---|
@@ -258,10 +263,11 @@ clocks. Then the controls are swapped, and at the end both are applied together.
 clear every output of both copies is checked every sixteenth of a period, and any X or Z fails.
 
 The run of 2026-12-24 (`signoff sim signoff/harvester.toml logic`) gave 0 failures on the RTL and
-on the netlist, with 39 cases, 2497 comparisons and 260 decisions in each testbench run. The
-planted fault `tests/faults/logic_stale_threshold_sample.patch` leaves THSEL out of the
-stale-sample flag. On a patched copy the same command gave 90 failures (45 on each view),
-among them decisions in the late cases that used a sample 15.3 us old against a 25 us comparator.
+on the netlist, with 39 cases, 2497 comparisons and 260 decisions in each run of the testbench.
+The planted fault `tests/faults/logic_stale_threshold_sample.patch` leaves THSEL out of the
+stale-sample flag. On a patched copy the same command gave 90 failures, 45 on each view in 11 of
+the 39 cases, among them decisions in the late cases that used a sample 15.3 us old against a
+25 us comparator.
 
 Note that two blanked edges leave at least 1.5 periods (45.8 us) between PD falling and the first
 sample used. This covers the wake-up measured by the wake bench (at most 24.70 us), but not a
