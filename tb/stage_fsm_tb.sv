@@ -315,7 +315,7 @@ module stage_fsm_tb;
             if (at(target)) return;
             strobe();
         end
-        if (!at(target)) fail($sformatf("target %0d not reached within %0d clocks", target, limit));
+        if (!at(target)) fail($sformatf("%s not reached within %0d clocks", target_names[target], limit));
     endtask
 
     // A stage count that never changes, or S4H and S4L taking turns.

@@ -1,4 +1,4 @@
-// Cycle model of the stage controller, written from the state table of the Operation section.
+// Cycle model of the stage controller from its state table.
 
 module stage_reference #(
     parameter int BLANK_EDGES = 2
