@@ -1,5 +1,7 @@
 # Andante-Harvest
 
+The datasheet for chip teams that integrate the macro is [doc/datasheet.md](doc/datasheet.md).
+
 Andante-Harvest is an 868 MHz RF-to-DC harvesting hard macro on IHP SG13G2 for a battery-free
 sensor microcontroller. It charges the MCU's storage rail VSTORE (1.6 to 2.4 V) from RF that
 reaches it through a board L-match, and it picks its own rectifier stage count (6, 4 or 3). A
