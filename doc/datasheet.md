@@ -70,7 +70,7 @@ limit on RF power that has not been found yet:
 | VSTORE | 2.4 V | stress bench at 2.4 V; nothing run above |
 | VDD | 1.32 V | fast_hot corner; nothing run above |
 | Temperature | 0 to 70 C | corners and crossings |
-| Available RF power, six stages (also power-down) | 0 dBm | every lv and hv device within its limit at tt |
+| Available RF power, six stages | 0 dBm | every lv and hv device within its limit at tt; power-down not run |
 | Available RF power, four or three stages | below 0 dBm, level not found | lv limit exceeded at 0 dBm at every corner |
 
 Device stress is recorded by the stress bench at the top of the power and VSTORE ranges (0 dBm,
@@ -136,7 +136,7 @@ whose switch order the FSM sets.
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
 | sensitivity_m14dbm, -14 dBm, six stages, VSTORE 1.6 V, net of the macro's draw | at least 0.5 uW | 5.126 uW | 2.448 uW | 8.348 uW | extracted core | S-sens |
-| sensitivity_m17dbm (stretch), -17 dBm | at least 0.5 uW | 0.557 uW, not settled (2.31 %) | -0.030 uW, **unmet** | 2.570 uW | extracted core | S-sens |
+| sensitivity_m17dbm (stretch), -17 dBm | at least 0.5 uW | 0.557 uW, not settled (2.31 %) | -0.030 uW, **unmet**, not settled (2.78 %) | 2.570 uW | extracted core | S-sens |
 | pce_m10dbm, tracked setting, worse of the two starts | at least 15 % | 24.97 % (four stages) | 21.15 % (three stages) | 31.13 % (four stages) | extracted core | S-pce |
 | pce_m10dbm_typ30 (stretch) | at least 30 % | 24.97 %, **unmet** | | | extracted core | S-pce |
 | tracking_gain_m6dbm, tracked less six-stage PCE | at least 3 points | 12.92 | 11.62 | 14.38 | extracted core | S-pce |
@@ -165,8 +165,8 @@ Notes on the table:
   -10 dBm, tt and fast_hot, the start from S6 holds four stages, because VMON in four stages stays
   below VTH_HI there.
 - At tt the trip rows come from the sign-off run (S-trip), and at slow_cold and fast_hot from
-  make mismatch (M). The -14 dBm and -17 dBm figures at tt and slow_cold name their drift between the
-  last two windows where it exceeds 1 %.
+  make mismatch (M). The -17 dBm figures at tt and slow_cold are not settled to 1 % between the last
+  two windows, and name their drift.
 
 ## Thresholds
 
@@ -259,8 +259,8 @@ tt,slow_cold,fast_hot -j 1 --out /work/scratch/sheet_wake_wave`, 2026-12-24, who
 (`benches/wake_wave.sp`) is the wake deck with PD and CS written out. At the crossings of the ranges
 the wake-up time lies between 17.69 and 25.69 us (below).
 
-The monitor level and resistance are an estimate, taken from `results/monitor_m6dbm.txt` (tt,
-2026-12-23): the 500 nA level plus two decades of bleed, on the first-cut monitor, whose six-stage
+The monitor level and resistance are an estimate, taken from `results/monitor_m6dbm.txt`
+(`python3 -m tools.monitor_record`, tt, 2026-12-23): the 500 nA level plus two decades of bleed, on the first-cut monitor, whose six-stage
 bleed was 0.714 nA. The monitor now bleeds at least two bias copies (10 nA) in every setting, so its
 present output resistance is lower than the testbench assumes.
 
@@ -334,8 +334,10 @@ comparator, threshold mux and bias as schematics and 30 fixed-seed mismatch samp
 | fast_hot | -15.84 mV | -8.55 to 9.67 mV, sigma 4.91 mV | -15.09 mV | -7.80 to 10.26 mV, sigma 4.88 mV | M |
 
 The 3 sigma figure is signoff's, about the mean, with the sign of the worse side. The limit is
-50 mV either way. At the 92 mV/dB that VMON moves in four stages at VSTORE 1.6 V (500 nA, tt), 16 mV
-is about 0.17 dB of input power. That conversion is an estimate, because the mismatch of VMON itself
+50 mV either way. At the 92 mV/dB that VMON moves in four stages at VSTORE 1.6 V (500 nA, tt,
+`signoff sim signoff/harvester.toml vmon --corner tt,slow_cold,fast_hot --at vstore=1.6 --at
+crossover=1 --samples 0 -j 3`, 2026-12-24, `results/function_corners_attempts.md`), 16 mV is about
+0.17 dB of input power. That conversion is an estimate, because the mismatch of VMON itself
 has not been recorded (`mismatch_vmon`, unmet rows).
 
 ## Crossings
@@ -386,11 +388,11 @@ stepping failed, and its deck sets no rshunt), so it gave no figure there.
   --corner tt`, 2026-12-23, schematic with wire loads, `results/r1_tapped_three_stage.txt`), because
   the idle upper stages pump from VSTORE into the clamp (design review R1).
 - **Idle pair in four stages.** A transmission gate between T4 and the input of stage 5 opens in four
-  stages, so the idle pair floats and the clamp carries only leakage. Without it the clamp took about
-  19 uA at -10 dBm and four stages never beat six.
+  stages, so the idle pair floats and the clamp carries only leakage. Without it the idle pair pumped
+  into the clamp and four stages never beat six (`doc/design_notes.md`).
 - **Thresholds follow VSTORE.** The thresholds are supplied from outside, as the specification says,
-  but they must follow VSTORE as the lines given under Thresholds. A fixed pair measured at 2.0 V reads
-  about 0.2 V off at the ends of the VSTORE range.
+  but they must follow VSTORE as the lines given under Thresholds, because VMON contains about
+  VSTORE/2. A fixed pair cannot serve both ends of the VSTORE range.
 - **Monitor.** Besides the bleed mirrored from the bias, the monitor's lowest diode returns to the
   chain's node N1 in six stages and to VSS in four and three, and its bleed is switched with the
   setting. Both cancel most of the difference in VMON between settings at equal power.
