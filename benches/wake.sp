@@ -51,6 +51,9 @@ xload CSB CS VDD 0 sg13g2_inv_1
 .control
 save v(pd) v(cs) v(vdd)
 run
+set wr_singlescale
+set wr_vecnames
+wrdata wake_wave.txt v(pd) v(cs)
 let half = v(vdd)[0] / 2
 meas tran pd_fall when v(pd)=half fall=1
 meas tran cs_settle when v(cs)=half cross=last

@@ -1,4 +1,4 @@
-# Writes doc/thresholds_5n.png, doc/pce_sweep.png and doc/wake_cs.png from benches/thresholds.inc, results/thresholds.csv, results/pce_sweep.csv and a wake_wave run folder: python3 -m tools.plot_datasheet RUN_FOLDER
+# Writes doc/thresholds_5n.png, doc/pce_sweep.png and doc/wake_cs.png from benches/thresholds.inc, results/thresholds.csv, results/pce_sweep.csv and a wake run folder: python3 -m tools.plot_datasheet RUN_FOLDER
 import argparse
 import csv
 import re
@@ -115,7 +115,7 @@ def plot_pce(table, png):
 def plot_wake(run_folder, png):
     figure, axis = plt.subplots(figsize=(5, 2.8))
     for corner in CORNERS:
-        time, pd, cs = wake_wave(Path(run_folder, "spec/wake_wave", corner, "wake_wave.txt"))
+        time, pd, cs = wake_wave(Path(run_folder, "spec/wake", corner, "wake_wave.txt"))
         shown = (time >= -5) & (time <= 60)
         axis.plot(time[shown], cs[shown], label=f"CS, {corner}")
         if corner == "tt":
@@ -131,7 +131,7 @@ def plot_wake(run_folder, png):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plots of the datasheet.")
-    parser.add_argument("run_folder", help="--out folder of signoff sim signoff/harvester.toml wake_wave")
+    parser.add_argument("run_folder", help="--out folder of signoff sim signoff/harvester.toml wake")
     parser.add_argument("--doc", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
 
