@@ -23,8 +23,6 @@ cshunt RF VSS 0.24p
 .subckt bias_source VSTORE IBIAS params: ibias=5n
 isource VSTORE IBIAS {ibias}
 dreturn IBIAS VSTORE dcompliance
-* No series resistance: its internal node would have a time constant of picoseconds. At 5 fF one
-* trip run at fast_hot (sample 16 of 30) stopped with a time step too small at this diode as the
-* comparator flipped; 20 fF, still well under the pin's own capacitance, ran through.
-.model dcompliance d(is=1p n=1 cjo=20f)
+* No series resistance: its internal node, with 5 fF, would have a 5 ps time constant.
+.model dcompliance d(is=1p n=1 cjo=5f)
 .ends bias_source

@@ -9,6 +9,13 @@ Active and power-down draw of the macro from both rails, no RF
 * at clock edges until integration was held to first order.
 .option trtol=1 maxord=1
 
+* OPERATING POINT
+* With no RF the chain's nodes are held only by diode leakage, and gmin stepping failed at tt
+* until Newton was started from equal steps on the chain.
+.nodeset v(xdut.xana.n1)={vstore/6} v(xdut.xana.xcore.xchain_n2)={2*vstore/6} v(xdut.xana.xcore.t3)={3*vstore/6}
++ v(xdut.xana.xcore.xchain_b3)={3*vstore/6} v(xdut.xana.xcore.t4)={4*vstore/6} v(xdut.xana.xcore.xchain_b5)={4*vstore/6}
++ v(xdut.xana.xcore.xchain_n5)={5*vstore/6} v(xdut.xana.xcore.t6)={vstore} v(xdut.xana.vmax)={vstore}
+
 .param tclk={1/32.768k} tpd=300u tstop=445u
 * Monitor output resistance at the four-stage bleed, from results/monitor_m6dbm.txt
 .param rmon=18meg
@@ -46,7 +53,8 @@ rpd PD_DRIVE PD 1k
 * MACRO
 xdut RF VSTORE VDD 0 IBIAS VTH_LO VTH_HI CLK PD RST_N VMON STAGES_1 STAGES_0 harvester
 
-.tran 20n {tstop} 0 100n
+* Steps of at most 20 ns: with 100 ns the run stopped at the six-to-four switching edge (137 us).
+.tran 20n {tstop} 0 20n
 
 * DRAW FROM BOTH RAILS
 * Eight clock periods of the active phase and four of power-down.
