@@ -8,9 +8,9 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 
 .DELETE_ON_ERROR:
-.PHONY: all rtl cosim stress sim test thresholds monitor5n crossings mismatch clean
+.PHONY: all rtl cosim stress model model-sweeps sim test thresholds monitor5n crossings mismatch clean
 
-all: rtl cosim stress layout extracted
+all: rtl cosim stress model layout extracted
 
 # STAGE FSM
 rtl: $(BUILD)/stage_fsm.spice
@@ -57,6 +57,13 @@ stress: $(BUILD)/stress.inc
 
 $(BUILD)/stress.inc: tools/stress.py tools/analog.py benches/stress.sp signoff/harvester.toml $(wildcard spice/*.spice) | $(BUILD)
 	$(PYTHON) -m tools.stress measures -o $@
+
+# BEHAVIOURAL MODEL
+model: $(BUILD)/model/harvester.osdi
+
+$(BUILD)/model/harvester.osdi: model/harvester.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 $(BUILD):
 	mkdir -p $@
@@ -107,6 +114,10 @@ thresholds: $(BUILD)/extracted/rect_core_merged.spice
 monitor5n: $(BUILD)/extracted/rect_core_merged.spice
 	rm -rf $(BUILD)/monitor_5n
 	$(PYTHON) -m tools.monitor_5n --core $<
+
+# Model sweeps and charge record from the model fitted at typical.
+model-sweeps: model
+	$(PYTHON) -m tools.model_sweeps
 
 # Each block's shortest bench at the crossings of the specification's ranges.
 crossings: all $(BUILD)/extracted/rect_core_merged.spice
