@@ -69,3 +69,9 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 - **The core row misses at two crossings (open).** The core alone at -10 dBm in three stages gave 11.06 % at ss, 0 C with VSTORE 2.4 V and 12.85 % at ss with bcs passives and VSTORE 2.0 V, against 15 % (make crossings, 2026-12-24; results/crossings.md); it gives 15.45 % at slow_cold, VSTORE 2.0 V. Not analysed yet: the three-stage step at 2.4 V is 0.8 V per stage, and bcs passives move the core's capacitance against the fixed board match. Listed in signoff/pending.
 - **function_corners misses at VSTORE 1.6 V at slow_cold and fast_hot (open).** On the extracted core with the thresholds of 2026-12-24, the whole-circuit run read 6, 4, 3, 6 at tt at both ends of the range and at slow_cold and fast_hot at 2.4 V, but 3, 6, 3, 6 at slow_cold and 6, 6, 3, 6 at fast_hot with VSTORE 1.6 V (results/function_corners.md). The thresholds are typical VMON levels, and VMON at equal power follows the corner (1.177, 1.105 and 1.060 V at slow_cold, tt and fast_hot in six stages at -10 dBm, VSTORE 2.0 V, 500 nA), because the 0.35 um monitor diodes move less than the chain's 0.13 um diodes; the 98 mV four-stage band at 1.6 V is too narrow to absorb it. Attempt 3 redrew the monitor's diodes and screened VMON at the 1.6 V crossovers at each corner (results/function_corners_attempts.md). No geometry tracks at both corners: 0.13 um diodes bring slow_cold to +14 mV of tt but put fast_hot at +80 mV, 0.35 um diodes do the reverse (+152 and -14 mV), and the row tolerates about 14 mV, because the two typical crossovers lie only 0.30 dB apart at 1.6 V and VMON moves 92 mV/dB there. The product keeps the 0.35 um diodes and the row stays pending after three recorded attempts. A threshold pair that follows the corner (a replica stage setting LO and HI) would change the pins, since the bench supplies the thresholds.
 - **The planted mux fault gave no figure instead of a failing one.** With the thresholds of 2026-12-24 the spacing at VSTORE 2.0 V, 5 nA is 183 mV, while the trip bench's low ramp ended 60 mV above LO, so a comparator that compared with HI never tripped and every sample ended in an error, which signoff does not count as the row failing (CI run of e7d9704, 2026-12-24). The low ramp now runs on to 250 mV above LO and the high ramp starts below LO: with 2 samples at tt the nominal rows read -15.8 and -15.1 mV and the planted fault 202 and -206 mV (signoff sim trip on the tree and on a patched copy, 2026-12-24). In the same run the CPU table failed on the flow bench, which runs no ngspice; a bench with no deck is now listed as such.
+
+## Model
+
+- **One stage law for every setting missed by 4.5 points.** The first law took each stage's step as twice the RF amplitude at the pin less two turn-on drops, and the chain's RF power as 2N times the amplitude times the output current. Fitted offline to the tt block runs at -12 and -8 dBm in four and three stages (from the first model bench run, 2026-12-24, which then stopped at an unsettled monitor run), it read 4.5 points low in three stages at -8 dBm and 20 mV low in amplitude, and a turn-on, pump resistance and shunt loss of its own for each setting did no better. The measured PCE needs less RF power per unit of output current than that law allows. A pump coupling (kpump, the share of the amplitude that reaches a pumped node) closes the gap: With kpump near 0.85 the four points fit within 0.6 point of PCE and 2 mV of amplitude (the same offline fit), with one turn-on and one pump resistance for all settings.
+- **VMON read 30 to 55 mV high at 500 nA.** The monitor alone is driven by a pure sine, while the RF pin carries a third harmonic of the chain's peak currents (9 to 29 mV from -12 to -8 dBm in four stages) that flattens the peak which the monitor rectifies. With the monitor on the fundamental, the model's VMON at -10 dBm read 33, 34 and 55 mV above the transistors' in six, four and three stages, and four stages read above HI, so the model chose three stages (27.3 % against the transistors' 25.0 % in four). The model now takes the third harmonic as the chain's RF current (times kthird, fitted to the measured harmonic) across the shunt capacitance, and the monitor rectifies the flattened peak. The model's VMON then reads 45 and 26 mV below the transistors' in six and four stages and 7 mV above in three, and the model keeps four stages.
+- **5 nA is not simulated for the fit.** At 5 nA the monitor's hold node still moved 14 mV/us after 4 us. The monitor is fitted at 50 and 500 nA, which settle within 3 us, and its weak-inversion law carries VMON down to the product's bias.
