@@ -29,6 +29,7 @@ module harvester(PRF, STAGES, VSTORE, VMON, VRF);
     parameter real gshunt3 = 0 from [0:inf);
     parameter real nslope = 1.5 from (0:inf);     // weak-inversion slope of the turn-on tail
     parameter real kthird = 0.6 from [0:inf);     // third harmonic of the chain's peak current, over its fundamental
+    parameter real kfirst = 0.1667 from [0:1];    // N1 over VSTORE in six stages
 
     // MONITOR
     parameter real kmon = 0.9 from (0:inf);       // share of the RF amplitude that a monitor stage pumps
@@ -55,7 +56,7 @@ module harvester(PRF, STAGES, VSTORE, VMON, VRF);
     analog begin
         // SETTING
         if (V(STAGES) > 5) begin
-            count = 6; parallel = 1; gshunt = gshunt6; copies = 2; vground = V(VSTORE) / 6;
+            count = 6; parallel = 1; gshunt = gshunt6; copies = 2; vground = kfirst * V(VSTORE);
         end else if (V(STAGES) > 3.5) begin
             count = 4; parallel = 1; gshunt = gshunt4; copies = 2; vground = 0;
         end else begin
@@ -86,7 +87,8 @@ module harvester(PRF, STAGES, VSTORE, VMON, VRF);
 
         // MONITOR
         // The chain's current pulses at the peaks have a third harmonic, which the shunt capacitance turns
-        // into a flattened peak. The monitor rectifies that peak rather than the fundamental. Four diodes in
+        // into a flattened peak. The monitor rectifies that peak rather than the fundamental, from N1 in six
+        // stages, whose first stage steps higher than the rest because its input is VSS. Four diodes in
         // weak inversion between the open-circuit level and VMON carry the bleed, so the output resistance
         // is 4 nmon Vt over the bleed current.
         vpeak = vp - kthird * jchain / (3 * omega * (cmatch + cin));

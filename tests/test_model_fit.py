@@ -8,7 +8,7 @@ from tools import model_bench, model_fit
 
 CASES = Path(__file__).parent / "cases"
 TRUE_CHAIN = {"kpump": 0.82, "von": 0.32, "rpump": 15e3, "cin": 0.3e-12, "gshunt6": 2e-5, "gshunt4": 5e-5, "gshunt3": 1e-5,
-              "kthird": 0.5}
+              "kthird": 0.5, "kfirst": 0.19}
 TRUE_MONITOR = {"kmon": 0.85, "ismon": 2e-10, "nmon": 1.6}
 
 
@@ -17,7 +17,8 @@ def chain_points(values, temp_c=27.0, points=((4, -12), (4, -8), (3, -12), (3, -
     found = []
     for stages, prf_dbm in points:
         efficiency, vp = model_fit.pce_pct(params, stages, prf_dbm, 2.0, model_fit.SETTINGS[stages][3] * 5e-9)
-        found.append(model_fit.ChainPoint(stages, prf_dbm, 2.0, efficiency, vp, model_fit.third_harmonic(params, stages, vp, 2.0)))
+        found.append(model_fit.ChainPoint(stages, prf_dbm, 2.0, efficiency, vp, model_fit.third_harmonic(params, stages, vp, 2.0),
+                                          values["kfirst"] * 2.0))
     return found
 
 
@@ -53,8 +54,9 @@ def test_monitor_resistance_falls_with_the_bleed():
     five = model_fit.monitor_resistance(params, 4, 5e-9)
     assert five == pytest.approx(4 * 1.6 * 0.025865 / (10e-9 + 2e-10), rel=1e-3)
     assert model_fit.monitor_resistance(params, 4, 500e-9) < five / 90
-    # Six stages add N1, VSTORE/6, under the same diodes.
-    assert model_fit.monitor_level(params, 6, 0.7, 2.4, 5e-9) - model_fit.monitor_level(params, 4, 0.7, 2.4, 5e-9) == pytest.approx(0.4)
+    # Six stages add N1 (here 0.19 VSTORE) under the same diodes.
+    lifted = model_fit.Parameters(TRUE_MONITOR | {"kfirst": 0.19}, 27.0)
+    assert model_fit.monitor_level(lifted, 6, 0.7, 2.4, 5e-9) - model_fit.monitor_level(lifted, 4, 0.7, 2.4, 5e-9) == pytest.approx(0.456)
 
 
 # FITS
@@ -94,6 +96,7 @@ def test_chain_fit_predicts_the_point_between_its_powers():
     assert found["von"] == pytest.approx(0.32, abs=0.005)
     assert found["kpump"] == pytest.approx(0.82, abs=0.005)
     assert found["kthird"] == pytest.approx(0.5, abs=0.01)
+    assert found["kfirst"] == pytest.approx(0.19, rel=1e-9)
 
 
 def test_third_harmonic_of_a_known_chain_current():
@@ -111,9 +114,17 @@ def test_chain_fit_sees_a_halved_pump_resistance():
     assert found["rpump"] == pytest.approx(7.5e3, rel=0.05)
 
 
-def test_chain_fit_needs_both_settings_near_the_target():
-    points = [point for point in chain_points(TRUE_CHAIN | TRUE_MONITOR) if point.stages != 3]
-    with pytest.raises(model_fit.FitError, match="four and three"):
+@pytest.mark.parametrize("missing", [6, 3])
+def test_chain_fit_needs_every_setting(missing):
+    points = [point for point in chain_points(TRUE_CHAIN | TRUE_MONITOR) if point.stages != missing]
+    with pytest.raises(model_fit.FitError, match="every setting"):
+        model_fit.fit_chain(points, TRUE_MONITOR, 27.0)
+
+
+def test_chain_fit_refuses_n1_outside_the_rail():
+    points = chain_points(TRUE_CHAIN | TRUE_MONITOR)
+    points[4].n1 = 2.5
+    with pytest.raises(model_fit.FitError, match="N1"):
         model_fit.fit_chain(points, TRUE_MONITOR, 27.0)
 
 

@@ -3,7 +3,7 @@ import pytest
 from tools import model_bench, model_fit
 
 VALUES = {"kpump": 0.82, "von": 0.3, "rpump": 20e3, "cin": 0.25e-12, "gshunt6": 1e-5, "gshunt4": 2e-5, "gshunt3": 1e-5,
-          "kmon": 0.9, "ismon": 1e-10, "nmon": 1.5, "kthird": 0.6}
+          "kmon": 0.9, "ismon": 1e-10, "nmon": 1.5, "kthird": 0.6, "kfirst": 0.19}
 
 
 @pytest.mark.parametrize("temp_c", [0.0, 70.0])

@@ -21,7 +21,7 @@ MONITOR_S = {"50n": 3e-6, "500n": 1.5e-6}
 SETTLED_MV_PER_US = 2.0
 WORKERS = 2
 OSDI = analog.ROOT / "build/model/harvester.osdi"
-VECTORS = (*pce_bench.VECTORS, "v(rf)")
+VECTORS = (*pce_bench.VECTORS, "v(rf)", "v(xdut.n1)")
 THSEL = {state: analog.STATES[state][5] for state in analog.STATES}
 
 
@@ -46,15 +46,16 @@ def chain_point(settings, stages, prf_dbm):
         name = f"fit_{stages}_{prf_dbm:g}dbm_{stop_s * 1e6:g}us".replace("-", "m")
         text = analog.harvester_deck(bench.models, [], analog.SETTLED_STATE[stages], prf_dbm, bench.vstore, bench.vdd, "5n",
                                      "{vth_lo_5n}", "{vth_hi_5n}", stop_s, f"{name}.txt", 0.45 * bench.vstore,
-                                     extra_save=("v(rf)",), flat_core=bench.flat_core)
+                                     extra_save=("v(rf)", "v(xdut.n1)"), flat_core=bench.flat_core)
         columns = analog.run(bench.folder, name, text, *VECTORS)
         found = pce.harvest(columns)
         if abs(found.drift_pct) < pce_bench.SETTLED_PCT:
             break
-    end = columns["time"][-1]
-    vp, third = (model_fit.fundamental(columns["time"], columns["v(rf)"], end - found.window_s, end, harmonic=harmonic)
-                 for harmonic in (1, 3))
-    return model_fit.ChainPoint(stages, prf_dbm, bench.vstore, pce.pce_pct(found.power_w, prf_dbm), vp, third), found.drift_pct
+    time, end = columns["time"], columns["time"][-1]
+    vp, third = (model_fit.fundamental(time, columns["v(rf)"], end - found.window_s, end, harmonic=harmonic) for harmonic in (1, 3))
+    n1 = waves.window_mean(time, columns["v(xdut.n1)"], end - found.window_s, end)
+    point = model_fit.ChainPoint(stages, prf_dbm, bench.vstore, pce.pce_pct(found.power_w, prf_dbm), vp, third, n1)
+    return point, found.drift_pct
 
 
 def monitor_deck(settings, vp, ibias, stop_s, output):
@@ -160,6 +161,7 @@ def report_block_runs(chain, monitor, decisions, picked, transistor):
         print(f"fit_pce_{tag}_pct = {point.pce_pct:.5g}")
         print(f"fit_vrf_{tag}_v = {point.vp:.5g}")
         print(f"fit_third_{tag}_mv = {point.third * 1e3:.4g}")
+        print(f"fit_n1_{tag}_v = {point.n1:.5g}")
         print(f"fit_drift_{tag}_pct = {abs(drift):.4g}")
     for point, drift in monitor:
         print(f"fit_vmon_{point.vp * 1000:.0f}mv_{point.ibias * 1e9:.0f}n_v = {point.vmon:.5g}")

@@ -22,7 +22,7 @@ BOARD = {"freq": RF_HZ, "rsource": 50.0, "lmatch": 67e-9, "qcoil": 30.0, "cmatch
 # Values that are not fitted
 FIXED = {"nslope": 1.5, "vbleed": 0.05}
 
-CHAIN_NAMES = ("kpump", "von", "rpump", "cin", "gshunt6", "gshunt4", "gshunt3", "kthird")
+CHAIN_NAMES = ("kpump", "von", "rpump", "cin", "gshunt6", "gshunt4", "gshunt3", "kthird", "kfirst")
 MONITOR_NAMES = ("kmon", "ismon", "nmon")
 
 
@@ -38,6 +38,7 @@ class ChainPoint:
     pce_pct: float
     vp: float  # fundamental amplitude at RF
     third: float  # third-harmonic amplitude at RF
+    n1: float  # the chain's first node
 
 
 @dataclass
@@ -86,7 +87,7 @@ def third_harmonic(params, stages, vp, vstore):
 
 def monitor_level(params, stages, peak, vstore, ibias):
     """VMON where the monitor's four diodes carry the bleed from an RF peak, well above the bleed's saturation voltage."""
-    ground = vstore / 6 if stages == 6 else 0.0
+    ground = params["kfirst"] * vstore if stages == 6 else 0.0
     ibleed = SETTINGS[stages][3] * ibias
     slope = 4 * params["nmon"] * thermal_voltage(params.temp_c)
     return ground + 4 * params["kmon"] * peak - slope * math.log1p(ibleed / params["ismon"])
@@ -131,20 +132,22 @@ def _unpack(x):
 
 
 def fit_chain(points, monitor, temp_c, vp_scale=0.005, third_scale=0.002):
-    """kpump, von, rpump, cin, the three shunt conductances and kthird from PCE and RF harmonics at 5 nA.
+    """kpump, von, rpump, cin, the three shunt conductances and kthird from PCE and RF harmonics at 5 nA, and
+    kfirst from N1 in six stages.
 
     monitor holds kmon, ismon and nmon, whose draw is counted at 5 nA. An error of vp_scale in the
     fundamental or of third_scale in the third harmonic weighs as much as one point of PCE.
     """
     settings = {point.stages for point in points}
-    if len(points) < 4 or not {4, 3} <= settings:
-        raise FitError(f"the chain fit needs points in four and three stages, at least four in all (has {len(points)})")
-    if any(not (math.isfinite(point.pce_pct) and math.isfinite(point.vp) and point.vp > 0 and math.isfinite(point.third))
-           for point in points):
-        raise FitError("a chain point is not a finite PCE with a positive amplitude")
+    if len(points) < 4 or not {6, 4, 3} <= settings:
+        raise FitError(f"the chain fit needs points in every setting, at least four in all (has {len(points)})")
+    if any(not (math.isfinite(point.pce_pct) and math.isfinite(point.vp) and point.vp > 0 and math.isfinite(point.third)
+                and 0 < point.n1 < point.vstore) for point in points):
+        raise FitError("a chain point is not a finite PCE with a positive amplitude and N1 inside the rail")
+    first = float(np.mean([point.n1 / point.vstore for point in points if point.stages == 6]))
 
     def residuals(x):
-        params = Parameters({**_unpack(x), **monitor}, temp_c)
+        params = Parameters({**_unpack(x), **monitor, "kfirst": first}, temp_c)
         found = []
         for point in points:
             ibleed = SETTINGS[point.stages][3] * 5e-9
@@ -170,7 +173,7 @@ def fit_chain(points, monitor, temp_c, vp_scale=0.005, third_scale=0.002):
         raise FitError(f"the chain fit did not converge: {solution.message}")
     x = x0.copy()
     x[free] = solution.x
-    return _unpack(x), np.array(residuals(x))
+    return _unpack(x) | {"kfirst": first}, np.array(residuals(x))
 
 
 def fit_monitor(points, temp_c):
