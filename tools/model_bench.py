@@ -48,14 +48,17 @@ def chain_point(settings, stages, prf_dbm):
                                      "{vth_lo_5n}", "{vth_hi_5n}", stop_s, f"{name}.txt", 0.45 * bench.vstore,
                                      extra_save=("v(rf)", "v(xdut.n1)"), flat_core=bench.flat_core)
         columns = analog.run(bench.folder, name, text, *VECTORS)
-        found = pce.harvest(columns)
-        if abs(found.drift_pct) < pce_bench.SETTLED_PCT:
+        if abs(pce.harvest(columns).drift_pct) < pce_bench.SETTLED_PCT:
             break
+    return chain_columns(columns, stages, prf_dbm, bench.vstore)
+
+
+def chain_columns(columns, stages, prf_dbm, vstore):
+    found = pce.harvest(columns)
     time, end = columns["time"], columns["time"][-1]
     vp, third = (model_fit.fundamental(time, columns["v(rf)"], end - found.window_s, end, harmonic=harmonic) for harmonic in (1, 3))
     n1 = waves.window_mean(time, columns["v(xdut.n1)"], end - found.window_s, end)
-    point = model_fit.ChainPoint(stages, prf_dbm, bench.vstore, pce.pce_pct(found.power_w, prf_dbm), vp, third, n1)
-    return point, found.drift_pct
+    return model_fit.ChainPoint(stages, prf_dbm, vstore, pce.pce_pct(found.power_w, prf_dbm), vp, third, n1), found.drift_pct
 
 
 def monitor_deck(settings, vp, ibias, stop_s, output):
@@ -84,13 +87,18 @@ def monitor_point(settings, vp, ibias):
     name = f"monitor_{vp:g}_{ibias}"
     stop_s = MONITOR_S[ibias]
     columns = analog.run(settings["dir"], name, monitor_deck(settings, vp, ibias, stop_s, f"{name}.txt"), "v(vmon)")
-    time, level = columns["time"], columns["v(vmon)"]
-    last = waves.window_mean(time, level, time[-1] - 0.1e-6, time[-1])
-    earlier = waves.window_mean(time, level, time[-1] - 0.5e-6, time[-1] - 0.4e-6)
-    drift = (last - earlier) / 0.4e-6 * 1e-3
+    last, drift = settled(columns)
     if abs(drift) > SETTLED_MV_PER_US:
         raise analog.RunError(f"VMON of {name} still moves {drift:.2f} mV/us at the end of its run")
     return model_fit.MonitorPoint(vp, seconds(ibias), last), drift
+
+
+def settled(columns):
+    """VMON over the last 0.1 us and its drift from 0.4 us earlier, in mV/us."""
+    time, level = columns["time"], columns["v(vmon)"]
+    last = waves.window_mean(time, level, time[-1] - 0.1e-6, time[-1])
+    earlier = waves.window_mean(time, level, time[-1] - 0.5e-6, time[-1] - 0.4e-6)
+    return last, (last - earlier) / 0.4e-6 * 1e-3
 
 
 def transistor_tracked(settings):

@@ -75,3 +75,4 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 - **One stage law for every setting missed by 4.5 points.** The first law took each stage's step as twice the RF amplitude at the pin less two turn-on drops, and the chain's RF power as 2N times the amplitude times the output current. Fitted offline to the tt block runs at -12 and -8 dBm in four and three stages (from the first model bench run, 2026-12-24, which then stopped at an unsettled monitor run), it read 4.5 points low in three stages at -8 dBm and 20 mV low in amplitude, and a turn-on, pump resistance and shunt loss of its own for each setting did no better. The measured PCE needs less RF power per unit of output current than that law allows. A pump coupling (kpump, the share of the amplitude that reaches a pumped node) closes the gap: With kpump near 0.85 the four points fit within 0.6 point of PCE and 2 mV of amplitude (the same offline fit), with one turn-on and one pump resistance for all settings.
 - **VMON read 30 to 55 mV high at 500 nA.** The monitor alone is driven by a pure sine, while the RF pin carries a third harmonic of the chain's peak currents (9 to 29 mV from -12 to -8 dBm in four stages) that flattens the peak which the monitor rectifies. With the monitor on the fundamental, the model's VMON at -10 dBm read 33, 34 and 55 mV above the transistors' in six, four and three stages, and four stages read above HI, so the model chose three stages (27.3 % against the transistors' 25.0 % in four). The model now takes the third harmonic as the chain's RF current (times kthird, fitted to the measured harmonic) across the shunt capacitance, and the monitor rectifies the flattened peak. The model's VMON then reads 45 and 26 mV below the transistors' in six and four stages and 7 mV above in three, and the model keeps four stages.
 - **5 nA is not simulated for the fit.** At 5 nA the monitor's hold node still moved 14 mV/us after 4 us. The monitor is fitted at 50 and 500 nA, which settle within 3 us, and its weak-inversion law carries VMON down to the product's bias.
+- **fast_hot missed by 5.1 points with N1 at VSTORE/6.** The model bench at fast_hot (signoff sim model --corner fast_hot, 2026-12-24) read -5.103 points: the model's VMON in six stages at 500 nA was 1.0045 V against LO at 1.0219 V, so it held six stages (26.02 %), while the transistors read 1.0602 V there and held four (31.13 %). tt and slow_cold had passed with the same model (-0.40 and -0.35 points). A rerun of the S6 decision deck that also saved N1 read 0.373 V at fast_hot and 0.375 V at tt, where the model had 0.333 V: the first stage, whose input is VSS, steps about 40 mV higher than the others. The fit runs now save N1, and kfirst, N1 over VSTORE in the six-stage run at -12 dBm, replaces the fixed sixth. Refitted offline on the same fast_hot block runs, with N1 from that rerun, the model held four stages (30.59 %, -0.53 points). The six-stage amplitude also reads 6 to 8 mV low at -10 dBm (0.612 V against 0.618 V at fast_hot), which costs about 25 mV of VMON and is not corrected.
