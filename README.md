@@ -13,8 +13,9 @@ Converter System for Ultra-Low-Power Wireless Sensor Nodes with Efficient MPPT C
 The rectifier core (rect_core: the Dickson chain, tap switches, clamp and max_select) is drawn by
 `layout/rect_core.py` and simulated from its extraction; every other block is a transistor
 schematic. Each block is checked at the three corners of the specification and at both ends of
-the VSTORE range. The Verilog-A model, the logic bench and the datasheet are not built yet
-(`signoff/pending`).
+the VSTORE range. A Verilog-A model of the macro behind its L-match (`model/harvester.va`) is
+fitted to block runs at each corner and gives the PCE curves and a charge record. The logic bench
+and the datasheet are not built yet (`signoff/pending`).
 
 ![rect_core layout](doc/rect_core_layout.png)
 
@@ -58,6 +59,8 @@ on the circuits of this commit's parent tree, 2026-12-23/24:
 - **F**: `signoff sim signoff/harvester.toml flow`, 2026-12-24.
 - **M**: `python3 -m tools.mismatch` (make mismatch), 2026-12-24: the trip rows' 30 samples at slow_cold and
   fast_hot (`results/mismatch.md`).
+- **V**: `signoff sim signoff/harvester.toml model --corner CORNER -j 2`, one corner at a time, 2026-12-24
+  (`results/model_bench.md` keeps what each run printed).
 
 VSTORE is 2.0 V unless the row names it; rows that the specification sets at one VSTORE, or at
 both ends, were run there only, and no row was run at other VSTORE values.
@@ -87,7 +90,8 @@ both ends, were run there only, and no row was run at other VSTORE values.
 | core_pce_m10dbm (core alone, three stages) | at least 15 % | 22.12 % (drift 0.011 %) | 15.45 % (0.025 %) | 30.32 % (0.008 %) | K |
 | core DRC (kit deck), LVS | clean | clean, match | | | K |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0; at least 0 ns | 0; 5085.1 ns; 0.133 ns | | | F |
-| model_agreement, logic_bench | | not built | | | |
+| model_agreement, model's tracked PCE at -10 dBm less the transistors' | within 3 points | -0.40 points (model 24.56 %, four stages; transistors 24.97 %, four stages) | -0.35 points (20.80 %, three stages; 21.15 %, three stages) | -0.53 points (30.60 %, four stages; 31.13 %, four stages) | V |
+| logic_bench | | not built | | | |
 
 The stress figures are the worst of cases 6, 4, 3 and the sequence 6, 4, 3, 4, 6. The pce bench
 decides the setting at 500 nA from S6 and from S3 and reports the worse start; at -10 dBm, tt and
@@ -100,8 +104,8 @@ Recorded runs outside CI: `results/thresholds.csv` (make thresholds), `results/m
 `results/wake_blank.txt` (PD falling 1 dB below the low crossover at 5 nA, slow_cold),
 `results/stress_attempts.md`, `results/thresholds_attempts.md` and
 `results/function_corners_attempts.md` (three attempts each at a missed figure),
-`results/function_corners.md`, and the first cut's `results/r1_tapped_three_stage.txt` and
-`results/r2_well_tie.txt`.
+`results/function_corners.md`, `results/model.md` (the model's sweeps and charge record, below),
+and the first cut's `results/r1_tapped_three_stage.txt` and `results/r2_well_tie.txt`.
 
 ## Tools and set-up
 
@@ -123,6 +127,8 @@ Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`). The k
 | `make monitor5n` | VMON at 5 nA, 0 and 70 C, at the ends of the VSTORE range, against make thresholds' 27 C levels (`results/monitor_5n.md`; not part of CI) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`results/crossings.md`; not part of CI) |
 | `make mismatch` | trip rows at slow_cold and fast_hot and VMON at each crossover, 30 samples each (`results/mismatch.md`; not part of CI) |
+| `make model` | compiles `model/harvester.va` with OpenVAF into `build/model/harvester.osdi` (part of `make all`) |
+| `make model-sweeps` | fits the model at tt and runs it from -22 to 0 dBm and through a charge record (`results/model.md`, `doc/model_pce.png`, `doc/model_charge.png`; not part of CI) |
 | `.ci/run` | what CI runs: installs, builds from source, `make test`, then prints the CPU table and `signoff/pending` |
 
 ## Pins
@@ -195,6 +201,79 @@ would read higher with fewer stages. In six stages the monitor's lowest diode re
 chain's node N1 rather than to ground, which lifts VMON in six stages by N1's level (about VSTORE/6); its
 bleed is two bias copies in six and four stages and two and a half in three.
 
+## Model
+
+`model/harvester.va` is a Verilog-A model of the macro behind its board L-match, compiled by
+OpenVAF (`make model`, into `build/model/harvester.osdi`) and run in ngspice. It uses continuous-time
+constructs only. Its pins are inputs and outputs of a DC view:
+
+| Pin | Dir | Meaning |
+|---|---|---|
+| PRF | in | available power at the 50 Ohm port, in dBm as a voltage |
+| STAGES | in | setting, 6, 4 or 3 as a voltage |
+| VSTORE | inout | storage rail; the model sinks the chain's output current into it |
+| VMON | out | monitor voltage, with its bleed and output resistance |
+| VRF | out | fundamental RF amplitude at the macro's pin (readout) |
+
+The equations follow the circuit:
+
+- An internal node holds the RF amplitude at the pin. It is the amplitude at which the source EMF,
+  through 50 Ohm, the 67 nH coil with its Q = 30 loss and the 0.24 pF shunt of `benches/board.inc`,
+  meets the macro's load: the rectifier's input capacitance (cin), the chain's in-phase RF current,
+  a shunt loss for each setting (gshunt6, gshunt4, gshunt3) and the monitor's draw.
+- Each Dickson stage lifts by twice the pumped amplitude (kpump times the pin amplitude) less two
+  diode turn-on drops (von), and the chain's load line runs through N stages of pump resistance
+  (rpump). Three stages are the two halves in parallel. A weak-inversion tail (slope 1.5) takes the
+  place of the knee below turn-on. The chain takes 2 N kpump times the amplitude times its output
+  current from RF.
+- The monitor is a two-stage rectifier of the same amplitude into its bleed (two bias copies, two
+  and a half in three stages), with the chain's node N1 under it in six stages. N1 sits at kfirst
+  times VSTORE, about 0.19 rather than 1/6, because the first stage's input is VSS. Its four
+  diodes in weak inversion (kmon, ismon, nmon) set VMON and its output resistance, 4 nmon Vt over
+  the bleed current. It rectifies the peak, which the chain's current pulses flatten by a third
+  harmonic across the shunt capacitance (kthird).
+
+Twelve parameters are fitted at each corner by the model bench (`tools/model_bench.py`, with the
+equations repeated in `tools/model_fit.py`, which `tests/test_model_twin.py` holds to the compiled
+model):
+
+- harvester_analog on the extracted core at 5 nA, in four and three stages at -12 and -8 dBm and in
+  six stages at -12 dBm: PCE and the RF pin's first and third harmonics (kpump, von, rpump, cin,
+  gshunt6, gshunt4, gshunt3, kthird), and N1 in six stages (kfirst);
+- the monitor alone in four stages, driven at 0.6, 0.75 and 0.9 V through 10 Ohm, with the bias
+  cell at 50 and 500 nA (kmon, ismon, nmon).
+
+No fit point lies at -10 dBm. The bench then decides the model's setting as the pce bench does
+(500 nA VMON against the 500 nA pair, from S6 and from S3, the worse start), takes the model's PCE
+in it at 5 nA, and compares it with the extracted transistors' tracked PCE at -10 dBm from the pce
+bench's own code. It prints `error_pts` (model less transistors), the fitted parameters and both
+PCE figures. The runs go two at a time, and the transistors' decisions hold one worker while the
+fit runs share the other. A run took 14 minutes at tt and fast_hot and 11 at slow_cold, and 21 to 25
+CPU minutes (CPU table below).
+
+The model's VMON at -10 dBm and 500 nA was within 21 mV of the transistors' in every setting at tt
+(model less transistors: +1, -21 and +11 mV in six, four and three stages; `results/model_bench.md`).
+Its 5 nA level is carried down from the 50 nA fit by the diode law, and it reads 100 to 145 mV above
+the 5 nA levels that make thresholds recorded (`results/model.md`). The gap is not resolved: those
+runs still moved by up to 0.94 mV/us at their ends, and the model's level is an extrapolation. The
+sweeps therefore decide the tracked setting at 500 nA, as the pce bench does.
+
+The planted fault `bias_master_width` (`tests/faults/bias_master_width.patch`) enters the bias
+master ten times wider than its copies, so every copy carries a tenth of IBIAS. It is aimed at the
+wakeup row. On a patched copy of this tree `signoff sim signoff/harvester.toml wake` read 128.96,
+139.66 and 79.46 us at tt, slow_cold and fast_hot (at most 50 us), and on a clean copy 23.07, 24.70
+and 17.69 us (both 2026-12-24). The same slip moves the model's monitor fit: in the monitor-alone
+runs of the model bench at tt on the patched copy, VMON at 500 nA read 0.905, 1.426 and 1.952 V at
+0.6, 0.75 and 0.9 V of RF (0.495, 1.002 and 1.516 V clean) and still rose by 17 to 20 mV/us at the
+end, so the model bench stops at its settling check and gives no error_pts.
+
+![model PCE](doc/model_pce.png)
+
+The curves above (`results/model.md`, from `python3 -m tools.model_sweeps --runs` on the block runs
+of the tt model bench run V, 2026-12-24) give the model's PCE in each setting and in the tracked
+one at VSTORE 1.6, 2.0 and 2.4 V. In the charge record at -10 dBm, a 10 uF storage capacitor
+charges from 1.6 to 2.4 V in 0.59 s, held in three stages throughout (`doc/model_charge.png`).
+
 ## CPU
 
 Measured from the rusage lines of the decks (`python3 -m tools.cpu_table`) of the runs named S
@@ -212,6 +291,7 @@ idle machine). CI prints the same table for its own run.
 | power | 1 | 47018 | 345 | 7.35 |
 | trip | 30 | 103843 | 79 | 0.76 |
 | wake | 3 | 3330 | 2 | 0.74 |
+| model (tt, slow_cold, fast_hot: V) | 17, 15 and 17 | 1445112, 1301846 and 1428497 | 1463, 1265 and 1486 | 1.01, 0.97, 1.04 |
 
 A whole-circuit run now costs about 29 CPU minutes for 12 us (19 with the schematic core in the
 first cut), against the 8 that the plan budgets (design review D8), and the system bench is about
@@ -227,10 +307,11 @@ the macro's. CI's wall time is printed at the end of `.ci/run`.
 | `spice/` | one hand-written subcircuit per block; `harvester_analog` and `harvester` are the two top levels |
 | `rtl/` | `stage_fsm.sv`, synthesised by `make` into `build/` |
 | `benches/` | one ngspice deck per bench, the board parts (`board.inc`) and the generated thresholds |
-| `tools/` | measurement code (PCE, trip points, crossovers, stage counts) and the pce bench |
+| `model/` | `harvester.va`, the Verilog-A model |
+| `tools/` | measurement code (PCE, trip points, crossovers, stage counts), the pce and model benches, the model's fit and sweeps |
 | `layout/` | `rect_core.py`, the klayout.db script that draws the core, and `plot.py`, which writes its PNG |
 | `flow/` | the stock OpenROAD-flow-scripts configuration for stage_fsm on ihp-sg13g2 and `run.sh` (the flow bench); the flow's `make lvs` fails as installed and is left out |
 | `signoff/` | `harvester.toml` and `core.toml` (the sign-off configurations), the locked limits, and `pending` |
-| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a circuit fault caught by trip_error_lo, a layout fault caught by the core's LVS) |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (circuit faults caught by trip_error_lo and by wakeup, a layout fault caught by the core's LVS) |
 | `results/` | recorded runs and the output of `make thresholds` |
 | `doc/` | `design_review.rst` (review findings and their tests), `design_notes.md` (failures met and their fixes) |
