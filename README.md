@@ -260,10 +260,11 @@ sweeps therefore decide the tracked setting at 500 nA, as the pce bench does.
 
 The planted fault `bias_master_width` (`tests/faults/bias_master_width.patch`) enters the bias
 master ten times wider than its copies, so every copy carries a tenth of IBIAS. It is aimed at the
-wakeup row. On a patched copy of this tree `signoff sim signoff/harvester.toml wake` read 128.96,
-139.66 and 79.46 us at tt, slow_cold and fast_hot (at most 50 us), and on a clean copy 23.07, 24.70
-and 17.69 us (both 2026-12-24). The same slip moves the model's monitor fit: in the monitor-alone
-runs of the model bench at tt on the patched copy, VMON at 500 nA read 0.905, 1.426 and 1.952 V at
+wakeup row. On a patched copy of the tree at d33e23d `signoff sim signoff/harvester.toml wake` read
+128.96, 139.66 and 79.46 us at tt, slow_cold and fast_hot (at most 50 us), and on a clean copy 23.07,
+24.70 and 17.69 us (both 2026-12-24). signoff's own faults check, which a whole run makes, has not
+been run on it. The same slip moves the model's monitor fit: with the model bench's monitor-alone
+decks run from Python at tt (the kit's typical sections, 27 C) on the patched copy, VMON at 500 nA read 0.905, 1.426 and 1.952 V at
 0.6, 0.75 and 0.9 V of RF (0.495, 1.002 and 1.516 V clean) and still rose by 17 to 20 mV/us at the
 end, so the model bench stops at its settling check and gives no error_pts.
 

@@ -1,7 +1,9 @@
 # Model bench runs
 
 Command: `signoff sim signoff/harvester.toml model --corner CORNER -j 2`, one corner at a time, 2026-12-24,
-on this tree's model and circuits (rect_core extracted, the other blocks schematic). Each column below is
+with rect_core extracted and the other blocks schematic. tt ran on commit d33e23d, and slow_cold and
+fast_hot on the tree committed as 1ba1d7d, whose change to the bench only moved its wave readers into
+functions that the sweeps share. Each column below is
 what the bench printed at that corner. The fit runs are named `fit_STAGES_mDBM`, with PCE at 5 nA, the RF
 pin's fundamental (`vrf`) and third harmonic (`third`), N1 and the PCE drift between the last two windows.
 The monitor runs are named by their RF amplitude and bias. `vmon_s*` are the transistors' VMON at the end
