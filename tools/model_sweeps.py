@@ -34,9 +34,10 @@ def typical_settings(folder, core):
     thresholds.spiceinit(folder)
     header = folder / "header.spice"
     header.write_text("\n".join(thresholds.MODELS_TT) + "\n")
+    # The cells' text goes in whole, as in signoff's netlist, because the bench reads rect_core from it.
     netlist = folder / "cells.spice"
-    names = [f".include {analog.ROOT / 'spice' / name}.spice" for name in thresholds.OUTSIDE_CORE]
-    netlist.write_text("\n".join(names + [f".include {Path(core).resolve()}"]) + "\n")
+    texts = [analog.strip_includes((analog.ROOT / "spice" / f"{name}.spice").read_text()) for name in thresholds.OUTSIDE_CORE]
+    netlist.write_text("\n".join(texts + [Path(core).read_text()]) + "\n")
     return {"vstore": "2.0", "vdd": str(thresholds.VDD), "temp": str(TEMP_C), "header": str(header),
             "netlist": str(netlist), "dir": str(folder), "prf_dbm": str(model_bench.TARGET_DBM)}
 

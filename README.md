@@ -270,8 +270,8 @@ end, so the model bench stops at its settling check and gives no error_pts.
 
 ![model PCE](doc/model_pce.png)
 
-The curves above (`results/model.md`, from `python3 -m tools.model_sweeps --runs` on the block runs
-of the tt model bench run V, 2026-12-24) give the model's PCE in each setting and in the tracked
+The curves above (`results/model.md`, from `make model-sweeps`, 2026-12-24, whose own tt block runs
+gave exactly the fit points of the tt model bench run V) give the model's PCE in each setting and in the tracked
 one at VSTORE 1.6, 2.0 and 2.4 V. In the charge record at -10 dBm, a 10 uF storage capacitor
 charges from 1.6 to 2.4 V in 0.59 s, held in three stages throughout (`doc/model_charge.png`).
 

@@ -1,6 +1,6 @@
 # Model sweeps
 
-Command: `python3 -m tools.model_sweeps --runs RUN/spec/model/tt`, 2026-12-24. The model is `model/harvester.va`, compiled by OpenVAF and run in ngspice. Its parameters are fitted to the model bench's block runs at tt, 27 C, VSTORE 2.0 V, from a model bench run at tt (`signoff sim signoff/harvester.toml model --corner tt`), read again from its run folder and not rerun (`results/model_fit_tt.csv` lists them): harvester_analog at 5 nA in four and three stages at -12 and -8 dBm and in six stages at -12 dBm, and the monitor alone at three RF amplitudes with a 50 and a 500 nA bias. The block runs use the kit's typical sections at 27 C, as signoff's tt corner does. Every other figure here comes from the model.
+Command: `make model-sweeps (python3 -m tools.model_sweeps)`, 2026-12-24. The model is `model/harvester.va`, compiled by OpenVAF and run in ngspice. Its parameters are fitted to the model bench's block runs at tt, 27 C, VSTORE 2.0 V, from block runs made in the same command on the extracted core (`results/model_fit_tt.csv` lists them): harvester_analog at 5 nA in four and three stages at -12 and -8 dBm and in six stages at -12 dBm, and the monitor alone at three RF amplitudes with a 50 and a 500 nA bias. The block runs use the kit's typical sections at 27 C, as signoff's tt corner does. Every other figure here comes from the model.
 
 ## Fitted parameters
 
