@@ -202,7 +202,8 @@ schematic runs. The fixes below were then reviewed once more by reading (next ta
      - The bleed is now at least two copies in every setting (10 nA at 5 nA), and the FSM's
        blanking (BLANK_EDGES, two rising edges) is checked by a recorded run at 5 nA, slow_cold,
        1 dB below the low crossover. That run (74 us of the whole circuit, about three CPU hours)
-       was stopped unfinished on 2026-12-24 to leave the cores to CI; it is pending.
+       was stopped unfinished twice on 2026-12-24, once by hand and once at the bench's
+       120-minute limit; it is pending.
      - results/wake_blank.txt (pending); the logic bench's blanking cases check the count of
        blanked edges against a model of the wake-up, not the analog recovery
    * - D6

@@ -55,6 +55,10 @@ on the circuits of this commit's parent tree, 2026-12-23/24:
   The sens and stress runs came before make thresholds of 2026-12-24 rewrote `benches/thresholds.inc`,
   which both include for the comparator's levels; each holds its settings, except the stress
   sequence, whose switch order the FSM sets.
+- **W**: `signoff sim signoff/harvester.toml wake --corner tt,slow_cold,fast_hot` on 6eef7b4 and
+  `signoff sim signoff/harvester.toml power --corner tt` on 416944d, 2026-12-24, after the monitor's
+  output resistance was retaken (`results/monitor_m6dbm.txt`). CI of 6eef7b4 gave every other row
+  with the figures of S.
 - **K**: `signoff run signoff/core.toml` (DRC, LVS and the core row), 2026-12-23 on 85dc2ff; the core's
   layout and schematic have not changed since. It ended in SIGNOFF PASS.
 - **F**: `signoff sim signoff/harvester.toml flow`, 2026-12-24.
@@ -76,11 +80,11 @@ both ends, were run there only, and no row was run at other VSTORE values.
 | pce_m10dbm, tracked setting (worse start) | at least 15 % | 24.97 % (4 stages, drift 0.08 %) | 21.15 % (3 stages, 0.08 %) | 31.13 % (4 stages, 0.13 %) | S |
 | pce_m10dbm_typ30 (stretch, tt) | at least 30 % | 24.97 %, missed | | | S |
 | tracking_gain_m6dbm | at least 3 points | 12.92 points | 11.62 points | 14.38 points | S |
-| active_power (tt) | at most 100 nW | 76.84 nW | | | S |
-| pd_power (tt) | at most 10 nW | 8.47 nW | | | S |
+| active_power (tt) | at most 100 nW | 85.13 nW | | | W |
+| pd_power (tt) | at most 10 nW | 8.44 nW | | | W |
 | trip_error_lo, 3 sigma of 30 samples | within 50 mV | -15.15 mV (also in CI of c439d6e, with the trip bench's longer ramps) | 15.58 mV (M) | -15.84 mV (M) | S, M |
 | trip_error_hi, 3 sigma of 30 samples | within 50 mV | 15.45 mV (also in CI of c439d6e) | 16.12 mV (M) | -15.09 mV (M) | S, M |
-| wakeup | at most 50 us | 23.07 us | 24.70 us | 17.69 us | S |
+| wakeup | at most 50 us | 18.99 us | 20.57 us | 13.73 us | W |
 | function_tt | 4 windows | 4 (6, 4, 3, 6) | | | S |
 | function_corners, VSTORE 1.6 V | 4 windows | 4 (6, 4, 3, 6) | 2 (3, 6, 3, 6), missed | 3 (6, 6, 3, 6), missed | S |
 | function_corners, VSTORE 2.4 V | 4 windows | 4 (6, 4, 3, 6) | 4 (6, 4, 3, 6) | 4 (6, 4, 3, 6) | S |
@@ -105,11 +109,11 @@ and every part not built, is in `signoff/pending`, which CI prints; only SIGNOFF
 
 Recorded runs outside CI: `results/thresholds.csv` (make thresholds), `results/monitor_5n.md`
 (make monitor5n), `results/crossings.md` (make crossings), `results/mismatch.md` (make mismatch),
-`results/wake_blank.txt` (PD falling 1 dB below the low crossover at 5 nA, slow_cold),
 `results/stress_attempts.md`, `results/thresholds_attempts.md` and
 `results/function_corners_attempts.md` (three attempts each at a missed figure),
 `results/function_corners.md`, `results/model.md` (the model's sweeps and charge record, below),
-and the first cut's `results/r1_tapped_three_stage.txt` and `results/r2_well_tie.txt`.
+and the first cut's `results/r1_tapped_three_stage.txt` and `results/r2_well_tie.txt`. The wake_blank
+run (PD falling 1 dB below the low crossover at 5 nA, slow_cold) has not finished yet (`signoff/pending`).
 
 ## Tools and set-up
 
@@ -342,8 +346,9 @@ The planted fault `bias_master_width` (`tests/faults/bias_master_width.patch`) e
 master ten times wider than its copies, so every copy carries a tenth of IBIAS. It is aimed at the
 wakeup row. On a patched copy of the tree at d33e23d `signoff sim signoff/harvester.toml wake` read
 128.96, 139.66 and 79.46 us at tt, slow_cold and fast_hot (at most 50 us), and on a clean copy 23.07,
-24.70 and 17.69 us (both 2026-12-24). signoff's own faults check, which a whole run makes, has not
-been run on it. The same slip moves the model's monitor fit: with the model bench's monitor-alone
+24.70 and 17.69 us (both 2026-12-24). With the monitor's retaken 18 MOhm a patched copy of 059f8d9
+read 139.68 us at slow_cold and 79.46 us at fast_hot (same command, 2026-12-24). signoff's own
+faults check runs it in CI. The same slip moves the model's monitor fit: with the model bench's monitor-alone
 decks run from Python at tt (the kit's typical sections, 27 C) on the patched copy, VMON at 500 nA read 0.905, 1.426 and 1.952 V at
 0.6, 0.75 and 0.9 V of RF (0.495, 1.002 and 1.516 V clean) and still rose by 17 to 20 mV/us at the
 end, so the model bench stops at its settling check and gives no error_pts.

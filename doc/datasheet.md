@@ -118,9 +118,9 @@ present circuits on 2026-12-23 and 2026-12-24:
 |---|---|---|
 | S-sens | `signoff sim signoff/harvester.toml sens --corner CORNER` | 2026-12-23 |
 | S-pce | `signoff sim signoff/harvester.toml pce --corner CORNER`; at -10 dBm for tt and fast_hot a second run, `signoff sim signoff/harvester.toml pce --corner tt,fast_hot --at prf_dbm=-10` | 2026-12-24 |
-| S-power | `signoff sim signoff/harvester.toml power --corner tt` | 2026-12-24 |
+| S-power | `signoff sim signoff/harvester.toml power --corner tt`, on 416944d | 2026-12-24 |
 | S-trip | `signoff sim signoff/harvester.toml trip --corner tt` | 2026-12-24 |
-| S-wake | `signoff sim signoff/harvester.toml wake --corner CORNER` | 2026-12-24 |
+| S-wake | `signoff sim signoff/harvester.toml wake --corner tt,slow_cold,fast_hot`, on 6eef7b4 with the wake deck that also writes PD and CS | 2026-12-24 |
 | S-system | `signoff sim signoff/harvester.toml system -j 7` (`results/function_corners.md`) | 2026-12-24 |
 | S-hold | `signoff sim signoff/harvester.toml hold --corner tt` | 2026-12-24 |
 | S-startup | `signoff sim signoff/harvester.toml startup --corner CORNER` | 2026-12-23 |
@@ -128,6 +128,8 @@ present circuits on 2026-12-23 and 2026-12-24:
 | K | `signoff run signoff/core.toml` (DRC, LVS and the core row), on 85dc2ff; the core has not changed since | 2026-12-23 |
 | F | `signoff sim signoff/harvester.toml flow` | 2026-12-24 |
 | M | `python3 -m tools.mismatch` (make mismatch), `results/mismatch.md` | 2026-12-24 |
+| V | `signoff sim signoff/harvester.toml model --corner CORNER -j 2`, one corner at a time (`results/model_bench.md`) | 2026-12-24 |
+| L | `signoff sim signoff/harvester.toml logic` | 2026-12-24 |
 
 The sens and stress runs came before make thresholds rewrote `benches/thresholds.inc` on 2026-12-24,
 which both include for the comparator's levels. Each holds its setting, except the stress sequence,
@@ -140,11 +142,11 @@ whose switch order the FSM sets.
 | pce_m10dbm, tracked setting, worse of the two starts | at least 15 % | 24.97 % (four stages) | 21.15 % (three stages) | 31.13 % (four stages) | extracted core | S-pce |
 | pce_m10dbm_typ30 (stretch) | at least 30 % | 24.97 %, **unmet** | | | extracted core | S-pce |
 | tracking_gain_m6dbm, tracked less six-stage PCE | at least 3 points | 12.92 | 11.62 | 14.38 | extracted core | S-pce |
-| active_power, both rails, no RF | at most 100 nW | 76.84 nW | | | transistors, extracted core | S-power |
-| pd_power, both rails | at most 10 nW | 8.47 nW | | | transistors, extracted core | S-power |
+| active_power, both rails, no RF | at most 100 nW | 85.13 nW | | | transistors, extracted core | S-power |
+| pd_power, both rails | at most 10 nW | 8.44 nW | | | transistors, extracted core | S-power |
 | trip_error_lo, mean and 3 sigma of 30 samples | within 50 mV | -15.15 mV | 15.58 mV | -15.84 mV | schematic | S-trip, M |
 | trip_error_hi, mean and 3 sigma of 30 samples | within 50 mV | 15.45 mV | 16.12 mV | -15.09 mV | schematic | S-trip, M |
-| wakeup, PD falling to valid CS | at most 50 us | 23.07 us | 24.70 us | 17.69 us | schematic | S-wake |
+| wakeup, PD falling to valid CS | at most 50 us | 18.99 us | 20.57 us | 13.73 us | schematic | S-wake |
 | function_tt, windows ending in 6, 4, 3, 6 stages | 4 windows | 4 | | | extracted core, logic in d_cosim | S-system |
 | function_corners, VSTORE 1.6 V | 4 windows | 4 | 2 (3, 6, 3, 6), **unmet** | 3 (6, 6, 3, 6), **unmet** | extracted core, logic in d_cosim | S-system |
 | function_corners, VSTORE 2.4 V | 4 windows | 4 | 4 | 4 | extracted core, logic in d_cosim | S-system |
@@ -154,6 +156,8 @@ whose switch order the FSM sets.
 | core_pce_m10dbm, core alone, three stages | at least 15 % | 22.12 % | 15.45 % | 30.32 % | extracted core | K |
 | core DRC and LVS | clean | clean, match | | | layout | K |
 | flow_violations; flow_setup_slack; flow_hold_slack | 0; at least 0 ns; at least 0 ns | 0; 5085.1 ns; 0.133 ns | | | stage_fsm, stock OpenROAD flow | F |
+| model_agreement, model's tracked PCE at -10 dBm less the transistors' | within 3 points | -0.40 (24.56 against 24.97 %) | -0.35 (20.80 against 21.15 %) | -0.53 (30.60 against 31.13 %) | model against extracted core | V |
+| logic_bench, failures in the logic testbench and reset test | at most 0 | 0 | | | RTL and synthesised netlist | L |
 
 Notes on the table:
 
@@ -239,42 +243,69 @@ The tracked PCE follows the best curve, except that on rising power four stages 
 VMON in four stages reaches VTH_HI. At -10 dBm and VSTORE 2.0 V this leaves four stages (24.95 %)
 where three would give 27.70 %, which is why the tt figure of pce_m10dbm is 24.97 %.
 
+## PCE from the model
+
+![Model PCE of each setting and the tracked setting](model_pce.png)
+
+The curves from -22 to 0 dBm come from the Verilog-A model (`model/harvester.va`), with its
+parameters fitted at tt to block runs on the extracted core (`make model-sweeps`, 2026-12-24,
+`results/model.md` and `results/model_sweeps.csv`). The tracked setting is the one that the state
+table reaches from S6 and from S3 with VMON at 500 nA against the 500 nA pair, as in the pce bench,
+and the worse start is plotted. At VSTORE 2.0 V:
+
+| Input | 6 stages | 4 stages | 3 stages | Tracked |
+|---|---|---|---|---|
+| -18 dBm | 1.40 % | 0.18 % | 0.04 % | 1.40 % (6) |
+| -14 dBm | 14.05 % | 8.27 % | 3.86 % | 14.05 % (6) |
+| -12 dBm | 19.49 % | 18.51 % | 16.56 % | 19.49 % (6) |
+| -10 dBm | 21.51 % | 24.56 % | 27.42 % | 24.56 % (4) |
+| -8 dBm | 21.15 % | 26.31 % | 32.14 % | 32.14 % (3) |
+| -6 dBm | 19.46 % | 25.35 % | 32.43 % | 32.43 % (3) |
+| -2 dBm | 14.72 % | 20.04 % | 26.84 % | 26.84 % (3) |
+| 0 dBm | 12.38 % | 17.05 % | 23.12 % | 23.12 % (3) |
+
+The model is held to the transistors at -10 dBm by the model bench at every corner (model_agreement,
+run V): the model's tracked PCE less the extracted transistors' was -0.40 points at tt, -0.35 at
+slow_cold and -0.53 at fast_hot. Below -17 dBm and above -6 dBm the model runs beyond the transistor
+sweeps, so those parts of the curves are extrapolations of the fitted stage law and are estimates.
+The model's VMON at 5 nA reads 102 to 145 mV above the 5 nA levels of make thresholds, so the
+thresholds come from the transistor runs, not from the model.
+
 ## Wake-up
 
 ![CS after PD falls](wake_cs.png)
 
 After PD falls, the bias and the comparator start, and CS rises once the comparator has settled,
-because VMON lies well above VTH_LO (1.730 V at VSTORE 2.0 V). The testbench feeds the settled -6 dBm monitor level (2.2025 V) through the monitor's output resistance
-(198 MOhm) onto 0.1 pF, with VSTORE at 2.0 V and the comparator loaded by an sg13g2_inv_1.
+because VMON lies well above VTH_LO (1.730 V at VSTORE 2.0 V). The testbench feeds the settled -6 dBm monitor level (2.2151 V) through the monitor's output resistance
+(18 MOhm) onto 0.1 pF, with VSTORE at 2.0 V and the comparator loaded by an sg13g2_inv_1.
 
 | Corner | PD falling to valid CS |
 |---|---|
-| tt | 23.07 us |
-| slow_cold | 24.70 us |
-| fast_hot | 17.69 us |
+| tt | 18.99 us |
+| slow_cold | 20.57 us |
+| fast_hot | 13.73 us |
 
-The figures are the wakeup row (S-wake, schematic). The plot and the same three figures (23.066,
-24.698 and 17.693 us) come from `signoff sim signoff/harvester.toml wake_wave --corner
-tt,slow_cold,fast_hot -j 1 --out /work/scratch/sheet_wake_wave`, 2026-12-24, whose deck
-(`benches/wake_wave.sp`) is the wake deck with PD and CS written out. At the crossings of the ranges
-the wake-up time lies between 17.69 and 25.69 us (below).
+The figures are the wakeup row (S-wake, schematic), and the plot comes from the same run: the wake
+deck writes PD and CS, and `python3 -m tools.plot_datasheet RUN_FOLDER` draws them from the run's
+`--out` folder. The crossings below were run before the monitor's resistance was retaken, with the
+first cut's 198 MOhm, and gave 17.69 to 25.69 us.
 
-The monitor level and resistance are an estimate, taken from `results/monitor_m6dbm.txt`
-(`python3 -m tools.monitor_record`, tt, 2026-12-23): the 500 nA level plus two decades of bleed, on the first-cut monitor, whose six-stage
-bleed was 0.714 nA. The monitor now bleeds at least two bias copies (10 nA) in every setting, so its
-present output resistance is lower than the testbench assumes.
+The monitor level and resistance come from `results/monitor_m6dbm.txt` (`python3 -m tools.monitor_record`,
+tt, 2026-12-24, extracted core). The level is an estimate: the 500 nA level plus two decades of
+bleed, since the hold node settles with tens of microseconds at 5 nA. The resistance is the decade
+step over ln(10) times the six-stage bleed of 10 nA.
 
 The FSM ignores the comparator for the first two rising clock edges after PD falls (below), so the
 first sample that it uses is taken at least 1.5 clock periods (46 us) later. That covers the
-comparator's wake-up at every corner and crossing. Whether it also covers VMON's fall from its
+comparator's wake-up at every corner and crossing, but not a wake-up near the 50 us limit. Whether it also covers VMON's fall from its
 unbled level at 5 nA has not been recorded (`wake_blank`, unmet rows).
 
 ## Supply draw
 
 | Quantity | Limit | tt |
 |---|---|---|
-| Active draw, both rails, no RF | at most 100 nW | 76.84 nW |
-| Power-down draw, both rails | at most 10 nW | 8.47 nW |
+| Active draw, both rails, no RF | at most 100 nW | 85.13 nW |
+| Power-down draw, both rails | at most 10 nW | 8.44 nW |
 
 Both figures are from the power bench (S-power, tt, VSTORE 2.0 V), with the whole macro as
 transistors (extracted core, the FSM as sg13g2 cells). The active figure is averaged over eight clock
@@ -285,7 +316,8 @@ testbench draws from VSTORE. The power-down figure is averaged over four clock p
 The specification sets both rows at the typical corner only. At the fast crossings the draw is far
 higher: 246.6 nW active and 158.8 nW in power-down at ff, 1.08 V, 70 C, and 380.6 and 241.6 nW at ff,
 1.32 V, 70 C with wcs passives (`results/crossings.md`). At the three ss crossings the power bench
-stopped at its operating point and gave no figure.
+stopped at its operating point and gave no figure. Those crossing runs came before the power bench
+set node sets on the chain for its operating point.
 
 ## Operation
 
@@ -319,8 +351,19 @@ With PD high, the clock is gated off (sg13g2_lgcp_1), every flop is held in rese
 blocked, and the comparator and the monitor's bleed are off. The level shifters keep the T6 tap on,
 so the passive six-stage chain keeps charging VSTORE.
 
-The logic's self-checking testbench and its Icarus reset test are not built yet, so the timing above
-is that of the RTL and of the whole-circuit runs, not of a dedicated logic check.
+The logic testbench (`tb/`, run L) checks this timing and the switch order of every change on the RTL
+and on the synthesised netlist, against a reference of the state table, with 0 failures. Its reset
+test shows every output at 0 or 1 after reset and after PD.
+
+## Storage-capacitor charge record
+
+![VSTORE and the setting while a 10 uF capacitor charges at -10 dBm](model_charge.png)
+
+A 10 uF storage capacitor, with no other load, charges from 1.6 to 2.4 V in 0.59 s at -10 dBm of
+available power, from the model at tt with the setting chosen by the state table from reset (S6)
+(`make model-sweeps`, 2026-12-24, `results/model_charge.csv`). The code reaches three stages at the
+first decisions and holds them over the whole range, since -10 dBm lies above the high crossover at
+every VSTORE from 1.6 to 2.4 V (-12.53 to -10.20 dBm).
 
 ## Mismatch
 
@@ -412,7 +455,6 @@ figure.
 | crossings_sens_drift | settled to 1 % | moved 7.57 % (ss, 0 C, VSTORE 2.4 V) and 1.94 % (ss, bcs passives), while reading 1.758 and 1.876 uW | `results/crossings.md` |
 | crossings_power_op | a figure at every crossing | no figure at the three ss crossings | `results/crossings.md` |
 | mismatch_vmon | VMON mismatch at each crossover | not recorded; a single run of the mended deck gave 1.0637 V at the low crossover +0.5 dB (tt, 500 nA, VSTORE 2.0 V) | `results/mismatch.md` |
-| wake_blank | blanking covers VMON's recovery at 5 nA | not recorded; the run was stopped unfinished | |
+| wake_blank | blanking covers VMON's recovery at 5 nA | not recorded; two runs were stopped unfinished, the second at the bench's 120-minute limit | |
 | pce_m10dbm_typ30 (stretch) | at least 30 % at tt | 24.97 % at tt (31.13 % at fast_hot) | S-pce |
 | sensitivity_m17dbm (stretch) | at least 0.5 uW | -0.030 uW at slow_cold; 0.557 uW at tt, not settled | S-sens |
-| model_agreement, logic_bench | | not built, no figure | |
