@@ -6,18 +6,18 @@ Recorded on 2026-12-24 by `make mismatch` (tools/mismatch.py), with signoff's fi
 
 | Corner | Command | Trip error, low threshold (mV) | Trip error, high threshold (mV) |
 |---|---|---|---|
-| slow_cold | `signoff sim signoff/harvester.toml trip --corner slow_cold --samples 30 -j 7 --out build/mismatch/trip_slow_cold_rows` | -7.06 to 11.56, sigma 5.04, 3 sigma 15.12 | -6.33 to 12.11, sigma 5.00, 3 sigma 15.00 |
-| fast_hot | `signoff sim signoff/harvester.toml trip --corner fast_hot --samples 30 -j 7 --out build/mismatch/trip_fast_hot_rows` | -8.55 to 9.67, sigma 4.91, 3 sigma 14.73 | -7.80 to 10.26, sigma 4.88, 3 sigma 14.64 |
+| slow_cold | `signoff sim signoff/harvester.toml trip --corner slow_cold --samples 30 -j 6 --out build/mismatch/trip_slow_cold_rows` | -7.06 to 11.56, sigma 5.04, 3 sigma 15.12 | -6.33 to 12.11, sigma 5.00, 3 sigma 15.00 |
+| fast_hot | `signoff sim signoff/harvester.toml trip --corner fast_hot --samples 30 -j 6 --out build/mismatch/trip_fast_hot_rows` | -8.55 to 9.65, sigma 4.91, 3 sigma 14.73 | -7.80 to 10.26, sigma 4.88, 3 sigma 14.64 |
 
 signoff's verdicts at slow_cold:
 
 - row trip_error_lo, met on the schematic: 15.57778 mV (at least -50, at most 50) at slow_cold, 3sigma of 30 samples; 2 values from -14.652 to 15.578
-- row trip_error_hi, met on the schematic: 16.11559 mV (at least -50, at most 50) at slow_cold, 3sigma of 30 samples; 2 values from -13.911 to 16.116
+- row trip_error_hi, met on the schematic: 16.11556 mV (at least -50, at most 50) at slow_cold, 3sigma of 30 samples; 2 values from -13.911 to 16.116
 
 signoff's verdicts at fast_hot:
 
-- row trip_error_lo, met on the schematic: -15.84903 mV (at least -50, at most 50) at fast_hot, 3sigma of 30 samples; 2 values from -15.849 to 13.64
-- row trip_error_hi, met on the schematic: -15.09326 mV (at least -50, at most 50) at fast_hot, 3sigma of 30 samples; 2 values from -15.093 to 14.211
+- row trip_error_lo, met on the schematic: -15.83365 mV (at least -50, at most 50) at fast_hot, 3sigma of 30 samples; 2 values from -15.834 to 13.627
+- row trip_error_hi, met on the schematic: -15.09069 mV (at least -50, at most 50) at fast_hot, 3sigma of 30 samples; 2 values from -15.091 to 14.213
 
 ## VMON in four stages at the typical crossovers (tt, 500 nA, VSTORE 2.0 V)
 
@@ -28,9 +28,9 @@ signoff's verdicts at fast_hot:
 
 Commands:
 
-- `signoff sim signoff/harvester.toml vmon --corner tt --samples 30 --at crossover=1 -j 7 --out build/mismatch/vmon_tt_low_samples`
+- `signoff sim signoff/harvester.toml vmon --corner tt --samples 30 --at crossover=1 -j 6 --out build/mismatch/vmon_tt_low_samples`
 - `signoff sim signoff/harvester.toml vmon --corner tt --samples 0 --at crossover=1 --at offset_db=-0.5 -j 1 --out build/mismatch/vmon_tt_low_-0.5_dB`: VMON 0.9731 V
 - `signoff sim signoff/harvester.toml vmon --corner tt --samples 0 --at crossover=1 --at offset_db=0.5 -j 1 --out build/mismatch/vmon_tt_low_+0.5_dB`: VMON 1.0637 V
-- `signoff sim signoff/harvester.toml vmon --corner tt --samples 30 --at crossover=2 -j 7 --out build/mismatch/vmon_tt_high_samples`
+- `signoff sim signoff/harvester.toml vmon --corner tt --samples 30 --at crossover=2 -j 6 --out build/mismatch/vmon_tt_high_samples`
 - `signoff sim signoff/harvester.toml vmon --corner tt --samples 0 --at crossover=2 --at offset_db=-0.5 -j 1 --out build/mismatch/vmon_tt_high_-0.5_dB`: VMON 1.0010 V
 - `signoff sim signoff/harvester.toml vmon --corner tt --samples 0 --at crossover=2 --at offset_db=0.5 -j 1 --out build/mismatch/vmon_tt_high_+0.5_dB`: VMON 1.0888 V
