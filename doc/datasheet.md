@@ -374,14 +374,24 @@ comparator, threshold mux and bias as schematics and 30 fixed-seed mismatch samp
 |---|---|---|---|---|---|
 | tt | -15.15 mV | | 15.45 mV | | S-trip |
 | slow_cold | 15.58 mV | -7.06 to 11.56 mV, sigma 5.04 mV | 16.12 mV | -6.33 to 12.11 mV, sigma 5.00 mV | M |
-| fast_hot | -15.84 mV | -8.55 to 9.67 mV, sigma 4.91 mV | -15.09 mV | -7.80 to 10.26 mV, sigma 4.88 mV | M |
+| fast_hot | -15.83 mV | -8.55 to 9.65 mV, sigma 4.91 mV | -15.09 mV | -7.80 to 10.26 mV, sigma 4.88 mV | M |
 
 The 3 sigma figure is signoff's, about the mean, with the sign of the worse side. The limit is
-50 mV either way. At the 92 mV/dB that VMON moves in four stages at VSTORE 1.6 V (500 nA, tt,
-`signoff sim signoff/harvester.toml vmon --corner tt,slow_cold,fast_hot --at vstore=1.6 --at
-crossover=1 --samples 0 -j 3`, 2026-12-24, `results/function_corners_attempts.md`), 16 mV is about
-0.17 dB of input power. That conversion is an estimate, because the mismatch of VMON itself
-has not been recorded (`mismatch_vmon`, unmet rows).
+50 mV either way.
+
+VMON itself varies with mismatch in the monitor. Thirty samples of VMON in four stages at each
+typical crossover (tt, 500 nA, VSTORE 2.0 V, extracted core, run M) gave:
+
+| Crossover | VMON range | sigma | Slope | 3 sigma of VMON in input power | With the trip error |
+|---|---|---|---|---|---|
+| low | 0.9978 to 1.0457 V | 10.60 mV | 90.6 mV/dB | 0.35 dB | 0.39 dB |
+| high | 1.0240 to 1.0723 V | 10.70 mV | 87.8 mV/dB | 0.37 dB | 0.40 dB |
+
+The slope is from nominal runs 0.5 dB either side of each crossover, and the last column adds the
+trip sigma of the worse of slow_cold and fast_hot. The thresholds therefore place each decision
+within about 0.4 dB of input power (3 sigma). At VSTORE 1.6 V the two crossovers lie only 0.30 dB
+apart, which is why the four-stage window there is narrower than the mismatch and the corners allow
+(function_corners, unmet rows).
 
 ## Crossings
 
@@ -454,7 +464,6 @@ figure.
 | crossings_core_pce | at least 15 % | 11.06 % at ss, 0 C, VSTORE 2.4 V; 12.85 % at ss with bcs passives | `results/crossings.md` |
 | crossings_sens_drift | settled to 1 % | moved 7.57 % (ss, 0 C, VSTORE 2.4 V) and 1.94 % (ss, bcs passives), while reading 1.758 and 1.876 uW | `results/crossings.md` |
 | crossings_power_op | a figure at every crossing | no figure at the three ss crossings | `results/crossings.md` |
-| mismatch_vmon | VMON mismatch at each crossover | not recorded; a single run of the mended deck gave 1.0637 V at the low crossover +0.5 dB (tt, 500 nA, VSTORE 2.0 V) | `results/mismatch.md` |
 | wake_blank | blanking covers VMON's recovery at 5 nA | not recorded; two runs were stopped unfinished, the second at the bench's 120-minute limit | |
 | pce_m10dbm_typ30 (stretch) | at least 30 % at tt | 24.97 % at tt (31.13 % at fast_hot) | S-pce |
 | sensitivity_m17dbm (stretch) | at least 0.5 uW | -0.030 uW at slow_cold; 0.557 uW at tt, not settled | S-sens |
