@@ -46,7 +46,7 @@ at the T6 end (bottom right) in their own guard rings.
 rect_core is simulated from its extraction (capacitance only, fingers joined) in every row below;
 the other blocks are their schematics (the monitor, bias, comparator, threshold mux, level
 shifters and split_drive), and the state logic runs in d_cosim. Each figure names its run, all
-on the circuits of this commit's parent tree, 2026-12-23/24:
+made on 2026-12-23/24 on the present circuits (`spice/` and the drawn core):
 
 - **S**: `signoff sim signoff/harvester.toml BENCH --corner CORNER` for each bench and corner
   (stress and clamp on 2026-12-23 at about 23:00; sens, startup on 2026-12-23; system, hold, trip,
@@ -121,7 +121,7 @@ The project needs `signoff`, the machine's sign-off command (`signoff help`). It
 benches of `signoff/harvester.toml` at the corners of `signoff/harvester.limits.toml`, the
 specification's locked rows, and its last line gives the verdict. Only SIGNOFF PASS is signed
 off: SIGNOFF OPEN means that everything that failed is on `signoff/pending`. Besides it, the
-flow uses ngspice 45 with the kit's OSDI models, Yosys with read_slang, Icarus Verilog and
+flow uses ngspice 45 with the kit's OSDI models, OpenVAF, Yosys with read_slang, Icarus Verilog and
 Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`). The kit is
 `$PDK_ROOT/ihp-sg13g2`.
 
