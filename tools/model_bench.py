@@ -33,7 +33,8 @@ def environment():
     return found | {"prf_dbm": str(TARGET_DBM)}
 
 
-def seconds(text):
+def amperes(text):
+    """Bias current from its SPICE text (50n, 500n)."""
     return float(text[:-1]) * {"n": 1e-9, "u": 1e-6}[text[-1]]
 
 
@@ -65,7 +66,7 @@ def monitor_deck(settings, vp, ibias, stop_s, output):
     """The monitor alone in four stages, RF driven at amplitude vp through 10 Ohm, its bleed from the bias cell."""
     vstore = float(settings["vstore"])
     # Preset a little above the typical level, from where the bleed pulls VMON down within a microsecond.
-    start = max(0.1, 3.44 * vp - 0.18 * math.log1p(2 * seconds(ibias) / 1.6e-10) + 0.01)
+    start = max(0.1, 3.44 * vp - 0.18 * math.log1p(2 * amperes(ibias) / 1.6e-10) + 0.01)
     lines = [f"* monitor alone, four stages, {vp:g} V at RF, bias {ibias}",
              f".include {settings['header']}", f".include {settings['netlist']}",
              f".include {analog.ROOT / 'benches/board.inc'}",
@@ -90,7 +91,7 @@ def monitor_point(settings, vp, ibias):
     last, drift = settled(columns)
     if abs(drift) > SETTLED_MV_PER_US:
         raise analog.RunError(f"VMON of {name} still moves {drift:.2f} mV/us at the end of its run")
-    return model_fit.MonitorPoint(vp, seconds(ibias), last), drift
+    return model_fit.MonitorPoint(vp, amperes(ibias), last), drift
 
 
 def settled(columns):
@@ -127,7 +128,7 @@ def run_model(folder, values, temp_c, vstore, prf_dbm):
              f"vprf PRF 0 {prf_dbm}", f"vstore VSTORE 0 {vstore}"]
     names = []
     for bias in ("5n", "500n"):
-        lines.append(model_card(f"harvester_{bias}", values, temp_c, seconds(bias)))
+        lines.append(model_card(f"harvester_{bias}", values, temp_c, amperes(bias)))
         for stages in model_fit.SETTINGS:
             tag = f"{stages}_{bias}"
             lines += [f"vstages_{tag} STAGES_{tag} 0 {stages}", f"vsense_{tag} STORE_{tag} VSTORE 0",
@@ -213,7 +214,7 @@ def main():
     for name, value in values.items():
         print(f"{name} = {value:.5g}")
     for bias in ("5n", "500n"):
-        print(f"rmon_{bias}_kohm = {model_fit.monitor_resistance(params, 4, seconds(bias)) * 1e-3:.5g}")
+        print(f"rmon_{bias}_kohm = {model_fit.monitor_resistance(params, 4, amperes(bias)) * 1e-3:.5g}")
     print(f"chain_fit_rms = {float((chain_errors ** 2).mean() ** 0.5):.4g}")
     print(f"monitor_fit_rms_mv = {float((monitor_errors ** 2).mean() ** 0.5) * 1e3:.4g}")
     for stages in model_fit.SETTINGS:

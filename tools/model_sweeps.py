@@ -65,7 +65,7 @@ def recorded_runs(folder):
     for vp in model_bench.MONITOR_VP:
         for bias in model_bench.MONITOR_BIAS:
             columns = waves.read(folder / f"monitor_{vp:g}_{bias}.txt", "v(vmon)")
-            monitor.append(model_fit.MonitorPoint(vp, model_bench.seconds(bias), model_bench.settled(columns)[0]))
+            monitor.append(model_fit.MonitorPoint(vp, model_bench.amperes(bias), model_bench.settled(columns)[0]))
     return fit(chain, monitor)
 
 
@@ -105,7 +105,7 @@ def dc_sweep(folder, values, sweep, fixed, start, stop, step):
              f"vprf PRF 0 {fixed if sweep == 'vstore' else start}", f"vstore VSTORE 0 {fixed if sweep == 'prf' else start}"]
     vectors, keys = [], []
     for bias in BIASES:
-        lines.append(model_bench.model_card(f"harvester_{bias}", values, TEMP_C, model_bench.seconds(bias)))
+        lines.append(model_bench.model_card(f"harvester_{bias}", values, TEMP_C, model_bench.amperes(bias)))
         for stages in model_fit.SETTINGS:
             tag = f"{stages}_{bias}"
             lines += [f"vstages_{tag} STAGES_{tag} 0 {stages}", f"vsense_{tag} STORE_{tag} VSTORE 0",

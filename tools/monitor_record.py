@@ -10,11 +10,10 @@ import math
 import sys
 from pathlib import Path
 
-from tools import analog, thresholds
+from tools import analog, model_fit, thresholds
 
-# Copies of NB bled in each setting, from spice/monitor.spice: two in every setting and a stack of
-# two more (half a copy) in three stages.
-BLEED_COPIES = {6: 2, 4: 2, 3: 2.5}
+# Copies of NB bled in each setting, as the model takes them from spice/monitor.spice.
+BLEED_COPIES = {stages: setting[3] for stages, setting in model_fit.SETTINGS.items()}
 CORE = "build/extracted/rect_core_merged.spice"
 
 

@@ -55,7 +55,8 @@ made on 2026-12-23/24 on the present circuits (`spice/` and the drawn core):
   The sens and stress runs came before make thresholds of 2026-12-24 rewrote `benches/thresholds.inc`,
   which both include for the comparator's levels; each holds its settings, except the stress
   sequence, whose switch order the FSM sets.
-- **W**: `signoff sim signoff/harvester.toml wake --corner tt,slow_cold,fast_hot` on 6eef7b4 and
+- **W**: `signoff sim signoff/harvester.toml wake --corner tt,slow_cold,fast_hot` on 6eef7b4 (whose bias
+  source diode had 20 fF; with the present 5 fF the tt run stops, see `signoff/pending`) and
   `signoff sim signoff/harvester.toml power --corner tt` on 416944d, 2026-12-24, after the monitor's
   output resistance was retaken (`results/monitor_m6dbm.txt`). CI of 6eef7b4 gave every other row
   with the figures of S.
@@ -347,8 +348,9 @@ master ten times wider than its copies, so every copy carries a tenth of IBIAS. 
 wakeup row. On a patched copy of the tree at d33e23d `signoff sim signoff/harvester.toml wake` read
 128.96, 139.66 and 79.46 us at tt, slow_cold and fast_hot (at most 50 us), and on a clean copy 23.07,
 24.70 and 17.69 us (both 2026-12-24). With the monitor's retaken 18 MOhm a patched copy of 059f8d9
-read 139.68 us at slow_cold and 79.46 us at fast_hot (same command, 2026-12-24). signoff's own
-faults check runs it in CI. The same slip moves the model's monitor fit: with the model bench's monitor-alone
+read 139.68 us at slow_cold and 79.46 us at fast_hot (same command, 2026-12-24). In CI of b98cbe0
+signoff could not judge it, because the clean wake run at tt stopped on the bias source's diode
+(`signoff/pending`). The same slip moves the model's monitor fit: with the model bench's monitor-alone
 decks run from Python at tt (the kit's typical sections, 27 C) on the patched copy, VMON at 500 nA read 0.905, 1.426 and 1.952 V at
 0.6, 0.75 and 0.9 V of RF (0.495, 1.002 and 1.516 V clean) and still rose by 17 to 20 mV/us at the
 end, so the model bench stops at its settling check and gives no error_pts.

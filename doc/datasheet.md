@@ -120,7 +120,7 @@ present circuits on 2026-12-23 and 2026-12-24:
 | S-pce | `signoff sim signoff/harvester.toml pce --corner CORNER`; at -10 dBm for tt and fast_hot a second run, `signoff sim signoff/harvester.toml pce --corner tt,fast_hot --at prf_dbm=-10` | 2026-12-24 |
 | S-power | `signoff sim signoff/harvester.toml power --corner tt`, on 416944d | 2026-12-24 |
 | S-trip | `signoff sim signoff/harvester.toml trip --corner tt` | 2026-12-24 |
-| S-wake | `signoff sim signoff/harvester.toml wake --corner tt,slow_cold,fast_hot`, on 6eef7b4 with the wake deck that also writes PD and CS | 2026-12-24 |
+| S-wake | `signoff sim signoff/harvester.toml wake --corner tt,slow_cold,fast_hot`, on 6eef7b4 with the wake deck that also writes PD and CS and the bias source's diode at 20 fF; with the present 5 fF the tt run stops (unmet rows) | 2026-12-24 |
 | S-system | `signoff sim signoff/harvester.toml system -j 7` (`results/function_corners.md`) | 2026-12-24 |
 | S-hold | `signoff sim signoff/harvester.toml hold --corner tt` | 2026-12-24 |
 | S-startup | `signoff sim signoff/harvester.toml startup --corner CORNER` | 2026-12-23 |
@@ -464,6 +464,7 @@ figure.
 | crossings_core_pce | at least 15 % | 11.06 % at ss, 0 C, VSTORE 2.4 V; 12.85 % at ss with bcs passives | `results/crossings.md` |
 | crossings_sens_drift | settled to 1 % | moved 7.57 % (ss, 0 C, VSTORE 2.4 V) and 1.94 % (ss, bcs passives), while reading 1.758 and 1.876 uW | `results/crossings.md` |
 | crossings_power_op | a figure at every crossing | no figure at the three ss crossings | `results/crossings.md` |
+| wakeup at tt | a figure at every corner | no value in CI of b98cbe0: the run stopped on the bias source's diode at 43 us; 18.99 us with the diode at 20 fF | CI log |
 | wake_blank | blanking covers VMON's recovery at 5 nA | not recorded; two runs were stopped unfinished, the second at the bench's 120-minute limit | |
 | pce_m10dbm_typ30 (stretch) | at least 30 % at tt | 24.97 % at tt (31.13 % at fast_hot) | S-pce |
 | sensitivity_m17dbm (stretch) | at least 0.5 uW | -0.030 uW at slow_cold; 0.557 uW at tt, not settled | S-sens |
