@@ -18,11 +18,14 @@ rcoil COIL RF {2*3.14159265*868e6*67n/30}
 cshunt RF VSS 0.24p
 .ends lmatch
 
-* MCU bias current, fed from VSTORE. With the macro's input blocked the current
-* returns to VSTORE through the diode, so IBIAS rises about 0.3 V above VSTORE.
-.subckt bias_source VSTORE IBIAS params: ibias=5n
-isource VSTORE IBIAS {ibias}
-dreturn IBIAS VSTORE dcompliance
-* No series resistance: its internal node, with 5 fF, would have a 5 ps time constant.
-.model dcompliance d(is=1p n=1 cjo=5f)
+* MCU bias current, fed from VSTORE by a pMOS mirror output in weak inversion. Its current
+* falls smoothly to zero as IBIAS reaches VSTORE, so with the macro's input blocked IBIAS
+* rests at VSTORE. vsat is two thermal voltages: the source gives 96 % of ibias with 0.1 V
+* of headroom and all of it (to 1e-9) with 0.6 V. A bounded, smooth law: an exponential
+* compliance diode here stopped the wake, trip and power runs with time steps too small
+* (doc/design_notes.md).
+.subckt bias_source VSTORE IBIAS params: ibias=5n vsat=0.052
+bsource VSTORE IBIAS i={ibias}*tanh((v(VSTORE)-v(IBIAS))/{vsat})
+* No pin capacitance here: the macro's IBIAS wire load is in spice/bias.spice. A board trace of a
+* few picofarads would slow the wake-up, since 5 nA moves 1 pF by 5 mV/us (doc/datasheet.md).
 .ends bias_source

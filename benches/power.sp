@@ -8,6 +8,11 @@ Active and power-down draw of the macro from both rails, no RF
 * wrong state in one step and nothing reports it. The runs also stopped with a timestep too small
 * at clock edges until integration was held to first order.
 .option trtol=1 maxord=1
+* With ngspice's default current and voltage tolerances (1 pA, 1 uV) the run stopped with a time
+* step too small at the reset edge at 5 us once the board's bias source became a bounded law; with
+* 10 fA and 0.1 uV it went through, and costs about 530 s (single runs, 2026-12-24). Found by
+* trying: 1 fA with chgtol 1e-16 also went through but cost 1400 s.
+.option abstol=1e-14 vntol=1e-7
 
 * OPERATING POINT
 * With no RF the chain's nodes are held only by diode leakage, and gmin stepping failed at tt
