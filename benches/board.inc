@@ -26,6 +26,6 @@ cshunt RF VSS 0.24p
 * (doc/design_notes.md).
 .subckt bias_source VSTORE IBIAS params: ibias=5n vsat=0.052
 bsource VSTORE IBIAS i={ibias}*tanh((v(VSTORE)-v(IBIAS))/{vsat})
-* No pin capacitance here: the macro's IBIAS wire load is in spice/bias.spice. A board trace of a
-* few picofarads would slow the wake-up, since 5 nA moves 1 pF by 5 mV/us (doc/datasheet.md).
+* No pin capacitance here: the macro's IBIAS wire load is in spice/bias.spice. A board's pin
+* capacitance is not modelled (doc/datasheet.md, Wake-up).
 .ends bias_source

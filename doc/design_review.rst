@@ -201,10 +201,10 @@ schematic runs. The fixes below were then reviewed once more by reading (next ta
      - medium
      - The bleed is now at least two copies in every setting (10 nA at 5 nA), and the FSM's
        blanking (BLANK_EDGES, two rising edges) is checked by a recorded run at 5 nA, slow_cold,
-       1 dB below the low crossover. That run (74 us of the whole circuit, about three CPU hours)
-       was stopped unfinished twice on 2026-12-24, once by hand and once at the bench's
-       120-minute limit; it is pending.
-     - results/wake_blank.txt (pending); the logic bench's blanking cases check the count of
+       1 dB below the low crossover. That run (74 us of the whole circuit, 6879 s) held six
+       stages: CS rose at 37.7 us and fell at 50.6 us, and the first sample used, near 56.8 us,
+       found VMON 65.6 mV below LO (2026-12-24). Run at slow_cold only.
+     - results/wake_blank.txt; the logic bench's blanking cases check the count of
        blanked edges against a model of the wake-up, not the analog recovery
    * - D6
      - VMAX sags below VSTORE at slow_cold in four stages.
@@ -225,7 +225,9 @@ schematic runs. The fixes below were then reviewed once more by reading (next ta
        hierarchical names. Every whole-circuit run printed a figure at every corner (signoff sim
        system, 2026-12-24: function_corners 4 windows at tt at 1.6 and 2.4 V and at slow_cold and
        fast_hot at 2.4 V; 2 and 3 windows at slow_cold and fast_hot at 1.6 V, pending; see
-       results/function_corners.md).
+       results/function_corners.md). Since the board's bias source became a bounded law (b84ee13)
+       the power bench reaches its operating point only by ngspice's transient fallback; that is
+       open (signoff/pending, power_op_fallback).
      - function_corners prints a figure at every corner
    * - D8
      - A whole-circuit run costs about 19 CPU minutes against 8 planned, and CI runs near an hour.

@@ -55,11 +55,12 @@ made on 2026-12-23/24 on the present circuits (`spice/` and the drawn core):
   The sens and stress runs came before make thresholds of 2026-12-24 rewrote `benches/thresholds.inc`,
   which both include for the comparator's levels; each holds its settings, except the stress
   sequence, whose switch order the FSM sets.
-- **W**: `signoff sim signoff/harvester.toml wake --corner tt,slow_cold,fast_hot` on 6eef7b4 (whose bias
-  source diode had 20 fF; with the present 5 fF the tt run stops, see `signoff/pending`) and
-  `signoff sim signoff/harvester.toml power --corner tt` on 416944d, 2026-12-24, after the monitor's
-  output resistance was retaken (`results/monitor_m6dbm.txt`). CI of 6eef7b4 gave every other row
-  with the figures of S.
+- **W**: the wake and power rows of CI of b84ee13 (`.ci/run` on a clean clone, 2026-12-24), the first
+  with the board's bias source as a bounded law (`benches/board.inc`, `doc/design_notes.md`); the
+  same figures came from `signoff sim signoff/harvester.toml wake --corner tt,slow_cold,fast_hot` and
+  `power --corner tt` on the same tree. The trip rows at tt and slow_cold read the same with the old
+  compliance diode and the new source, whose current is saturated there; the fast_hot trip figures (M)
+  were made with the diode. CI of 6eef7b4 gave every other row with the figures of S.
 - **K**: `signoff run signoff/core.toml` (DRC, LVS and the core row), 2026-12-23 on 85dc2ff; the core's
   layout and schematic have not changed since. It ended in SIGNOFF PASS.
 - **F**: `signoff sim signoff/harvester.toml flow`, 2026-12-24.
@@ -81,13 +82,13 @@ both ends, were run there only, and no row was run at other VSTORE values.
 | pce_m10dbm, tracked setting (worse start) | at least 15 % | 24.97 % (4 stages, drift 0.08 %) | 21.15 % (3 stages, 0.08 %) | 31.13 % (4 stages, 0.13 %) | S |
 | pce_m10dbm_typ30 (stretch, tt) | at least 30 % | 24.97 %, missed | | | S |
 | tracking_gain_m6dbm | at least 3 points | 12.92 points | 11.62 points | 14.38 points | S |
-| active_power (tt) | at most 100 nW | 85.13 nW | | | W |
-| pd_power (tt) | at most 10 nW | 8.44 nW | | | W |
+| active_power (tt) | at most 100 nW | 89.50 nW | | | W |
+| pd_power (tt) | at most 10 nW | 9.61 nW (follows the operating point, `doc/design_notes.md`) | | | W |
 | trip_error_lo, 3 sigma of 30 samples | within 50 mV | -15.15 mV (also in CI of c439d6e, with the trip bench's longer ramps) | 15.58 mV (M) | -15.84 mV (M) | S, M |
 | trip_error_hi, 3 sigma of 30 samples | within 50 mV | 15.45 mV (also in CI of c439d6e) | 16.12 mV (M) | -15.09 mV (M) | S, M |
-| wakeup | at most 50 us | 18.99 us | 20.57 us | 13.73 us | W |
+| wakeup | at most 50 us | 24.62 us | 26.53 us | 20.04 us | W |
 | function_tt | 4 windows | 4 (6, 4, 3, 6) | | | S |
-| function_corners, VSTORE 1.6 V | 4 windows | 4 (6, 4, 3, 6) | 2 (3, 6, 3, 6), missed | 3 (6, 6, 3, 6), missed | S |
+| function_corners, VSTORE 1.6 V | 4 windows | 3 (6, 3, 3, 6), missed; 4 in S | 1 (3, 6, 3, 4), missed; 2 in S | 3 (6, 6, 3, 6), missed | CI of b84ee13, S |
 | function_corners, VSTORE 2.4 V | 4 windows | 4 (6, 4, 3, 6) | 4 (6, 4, 3, 6) | 4 (6, 4, 3, 6) | S |
 | vmax_startup | at most 100 mV | 0.001 mV | 1.73 mV | 0.011 mV | S |
 | clamp_0dbm (project), four stages, 0 dBm, VSTORE 2.0 and 2.4 V | at most 3.3 V | 2.59, 2.99 V | 2.71, 3.11 V | 2.46, 2.86 V | S |
@@ -113,8 +114,9 @@ Recorded runs outside CI: `results/thresholds.csv` (make thresholds), `results/m
 `results/stress_attempts.md`, `results/thresholds_attempts.md` and
 `results/function_corners_attempts.md` (three attempts each at a missed figure),
 `results/function_corners.md`, `results/model.md` (the model's sweeps and charge record, below),
-and the first cut's `results/r1_tapped_three_stage.txt` and `results/r2_well_tie.txt`. The wake_blank
-run (PD falling 1 dB below the low crossover at 5 nA, slow_cold) has not finished yet (`signoff/pending`).
+`results/wake_blank.txt` (PD falling 1 dB below the low crossover at 5 nA, slow_cold: the code held
+six stages, and the first sample that the FSM used came 6 us after CS had fallen; 2026-12-24),
+and the first cut's `results/r1_tapped_three_stage.txt` and `results/r2_well_tie.txt`.
 
 ## Tools and set-up
 
@@ -348,9 +350,9 @@ master ten times wider than its copies, so every copy carries a tenth of IBIAS. 
 wakeup row. On a patched copy of the tree at d33e23d `signoff sim signoff/harvester.toml wake` read
 128.96, 139.66 and 79.46 us at tt, slow_cold and fast_hot (at most 50 us), and on a clean copy 23.07,
 24.70 and 17.69 us (both 2026-12-24). With the monitor's retaken 18 MOhm a patched copy of 059f8d9
-read 139.68 us at slow_cold and 79.46 us at fast_hot (same command, 2026-12-24). In CI of b98cbe0
-signoff could not judge it, because the clean wake run at tt stopped on the bias source's diode
-(`signoff/pending`). The same slip moves the model's monitor fit: with the model bench's monitor-alone
+read 139.68 us at slow_cold and 79.46 us at fast_hot (same command, 2026-12-24). With the bounded bias
+source of b84ee13 a patched copy read 130.29, 141.37 and 84.50 us, and the clean tree 24.62, 26.53 and
+20.04 us (same command, 2026-12-24); CI of b84ee13 judges the catch. The same slip moves the model's monitor fit: with the model bench's monitor-alone
 decks run from Python at tt (the kit's typical sections, 27 C) on the patched copy, VMON at 500 nA read 0.905, 1.426 and 1.952 V at
 0.6, 0.75 and 0.9 V of RF (0.495, 1.002 and 1.516 V clean) and still rose by 17 to 20 mV/us at the
 end, so the model bench stops at its settling check and gives no error_pts.
@@ -364,24 +366,26 @@ charges from 1.6 to 2.4 V in 0.59 s, held in three stages throughout (`doc/model
 
 ## CPU
 
-Measured from the rusage lines of the decks (`python3 -m tools.cpu_table`) of the runs named S
-under Results, which ran beside one another on eight cores (so a step may read slower than on an
-idle machine). CI prints the same table for its own run.
+Measured from the rusage lines of the decks (`python3 -m tools.cpu_table`) of CI of b84ee13 (`.ci/run`
+on a clean clone, 2026-12-24, 3043 s of wall time), whose benches ran beside one another on eight
+cores (so a step may read slower than on an idle machine). CI prints the same table for its own run.
 
 | Bench | ngspice runs | Time steps | CPU s | ms per step |
 |---|---|---|---|---|
-| system (7 runs: function_tt and function_corners) | 7 | 3639991 | 12123 | 3.33 |
-| pce (all six points; the two -10 dBm points from their second run) | 32 and 14 | 2490406 and 1043429 | 6121 and 3209 | 2.46, 3.08 |
-| hold | 4 | 1060583 | 3066 | 2.89 |
-| stress (slow_cold and fast_hot) | 8 | 405897 | 1114 | 2.75 |
-| sens (three corners) | 6 | 360054 | 689 | 1.91 |
-| clamp (three corners) | 18 | 387190 | 453 | 1.17 |
-| power | 1 | 47018 | 345 | 7.35 |
-| trip | 30 | 103843 | 79 | 0.76 |
-| wake | 3 | 3330 | 2 | 0.74 |
-| model (tt, slow_cold, fast_hot: V) | 17, 15 and 17 | 1445112, 1301846 and 1428497 | 1463, 1265 and 1486 | 1.01, 0.97, 1.04 |
+| system (7 runs: function_tt and function_corners) | 7 | 3643775 | 9004 | 2.47 |
+| pce | 34 | 2610279 | 5802 | 2.22 |
+| model | 49 | 4175427 | 4946 | 1.18 |
+| hold | 4 | 1060434 | 2743 | 2.59 |
+| stress | 12 | 607298 | 1548 | 2.55 |
+| sens | 6 | 360054 | 676 | 1.88 |
+| power | 1 | 94996 | 523 | 5.51 |
+| clamp | 18 | 387203 | 435 | 1.12 |
+| trip | 30 | 217896 | 123 | 0.57 |
+| startup | 3 | 90042 | 74 | 0.82 |
+| wake | 3 | 3361 | 2 | 0.56 |
+| core (signoff/core.toml) | 3 | 52533 | 47 | 0.89 |
 
-A whole-circuit run now costs about 29 CPU minutes for 12 us (19 with the schematic core in the
+A whole-circuit run now costs about 21 CPU minutes for 12 us (29 in the runs named S, on a busier machine) (19 with the schematic core in the
 first cut), against the 8 that the plan budgets (design review D8), and the system bench is about
 half of the CI run's simulation time. The first pce run's two -10 dBm points outran the bench's
 20-minute limit, because a command ran four decisions and three settings one after another; the

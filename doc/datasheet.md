@@ -118,9 +118,9 @@ present circuits on 2026-12-23 and 2026-12-24:
 |---|---|---|
 | S-sens | `signoff sim signoff/harvester.toml sens --corner CORNER` | 2026-12-23 |
 | S-pce | `signoff sim signoff/harvester.toml pce --corner CORNER`; at -10 dBm for tt and fast_hot a second run, `signoff sim signoff/harvester.toml pce --corner tt,fast_hot --at prf_dbm=-10` | 2026-12-24 |
-| S-power | `signoff sim signoff/harvester.toml power --corner tt`, on 416944d | 2026-12-24 |
+| S-power | the power row of CI of b84ee13; the same figures from `signoff sim signoff/harvester.toml power --corner tt` on that tree | 2026-12-24 |
 | S-trip | `signoff sim signoff/harvester.toml trip --corner tt` | 2026-12-24 |
-| S-wake | `signoff sim signoff/harvester.toml wake --corner tt,slow_cold,fast_hot`, on 6eef7b4 with the wake deck that also writes PD and CS and the bias source's diode at 20 fF; with the present 5 fF the tt run stops (unmet rows) | 2026-12-24 |
+| S-wake | the wakeup row of CI of b84ee13, with the board's bias source as a bounded law; the same figures from `signoff sim signoff/harvester.toml wake --corner tt,slow_cold,fast_hot` on that tree | 2026-12-24 |
 | S-system | `signoff sim signoff/harvester.toml system -j 7` (`results/function_corners.md`) | 2026-12-24 |
 | S-hold | `signoff sim signoff/harvester.toml hold --corner tt` | 2026-12-24 |
 | S-startup | `signoff sim signoff/harvester.toml startup --corner CORNER` | 2026-12-23 |
@@ -142,13 +142,13 @@ whose switch order the FSM sets.
 | pce_m10dbm, tracked setting, worse of the two starts | at least 15 % | 24.97 % (four stages) | 21.15 % (three stages) | 31.13 % (four stages) | extracted core | S-pce |
 | pce_m10dbm_typ30 (stretch) | at least 30 % | 24.97 %, **unmet** | | | extracted core | S-pce |
 | tracking_gain_m6dbm, tracked less six-stage PCE | at least 3 points | 12.92 | 11.62 | 14.38 | extracted core | S-pce |
-| active_power, both rails, no RF | at most 100 nW | 85.13 nW | | | transistors, extracted core | S-power |
-| pd_power, both rails | at most 10 nW | 8.44 nW | | | transistors, extracted core | S-power |
+| active_power, both rails, no RF | at most 100 nW | 89.50 nW | | | transistors, extracted core | S-power |
+| pd_power, both rails | at most 10 nW | 9.61 nW | | | transistors, extracted core | S-power |
 | trip_error_lo, mean and 3 sigma of 30 samples | within 50 mV | -15.15 mV | 15.58 mV | -15.84 mV | schematic | S-trip, M |
 | trip_error_hi, mean and 3 sigma of 30 samples | within 50 mV | 15.45 mV | 16.12 mV | -15.09 mV | schematic | S-trip, M |
-| wakeup, PD falling to valid CS | at most 50 us | 18.99 us | 20.57 us | 13.73 us | schematic | S-wake |
+| wakeup, PD falling to valid CS | at most 50 us | 24.62 us | 26.53 us | 20.04 us | schematic | S-wake |
 | function_tt, windows ending in 6, 4, 3, 6 stages | 4 windows | 4 | | | extracted core, logic in d_cosim | S-system |
-| function_corners, VSTORE 1.6 V | 4 windows | 4 | 2 (3, 6, 3, 6), **unmet** | 3 (6, 6, 3, 6), **unmet** | extracted core, logic in d_cosim | S-system |
+| function_corners, VSTORE 1.6 V | 4 windows | 3 (6, 3, 3, 6), **unmet**; 4 in S-system | 1 (3, 6, 3, 4), **unmet**; 2 in S-system | 3 (6, 6, 3, 6), **unmet** | extracted core, logic in d_cosim | CI of b84ee13, S-system |
 | function_corners, VSTORE 2.4 V | 4 windows | 4 | 4 | 4 | extracted core, logic in d_cosim | S-system |
 | hold, 0.5 dB either side of each crossover, 4 cases | at most 1 change | 0, 0, 0, 0 | | | extracted core, logic in d_cosim | S-hold |
 | vmax_startup | at most 100 mV | 0.001 mV | 1.73 mV | 0.011 mV | schematic | S-startup |
@@ -194,7 +194,7 @@ at the typical high crossover (where three start to beat four). The product pair
 The table and plot come from `make thresholds` (`python3 -m tools.thresholds --vstore 1.6 --vstore 2
 --vstore 2.4 --lowest-dbm -17 --highest-dbm -6 --core build/extracted/rect_core_merged.spice`), tt,
 27 C, extracted core, 2026-12-24 (`results/thresholds.csv`, and the lines in `benches/thresholds.inc`).
-The plot is written by `python3 -m tools.plot_datasheet /work/scratch/sheet_wake_wave`.
+The plot is written by `python3 -m tools.plot_datasheet RUN_FOLDER` (the wake run folder, below).
 
 The low jump is VMON in four stages less VMON in six at the low crossover, and the high jump is VMON
 in three less VMON in four at the high one. A positive jump is hysteresis, so decisions on falling
@@ -281,14 +281,21 @@ because VMON lies well above VTH_LO (1.730 V at VSTORE 2.0 V). The testbench fee
 
 | Corner | PD falling to valid CS |
 |---|---|
-| tt | 18.99 us |
-| slow_cold | 20.57 us |
-| fast_hot | 13.73 us |
+| tt | 24.62 us |
+| slow_cold | 26.53 us |
+| fast_hot | 20.04 us |
 
 The figures are the wakeup row (S-wake, schematic), and the plot comes from the same run: the wake
 deck writes PD and CS, and `python3 -m tools.plot_datasheet RUN_FOLDER` draws them from the run's
-`--out` folder. The crossings below were run before the monitor's resistance was retaken, with the
-first cut's 198 MOhm, and gave 17.69 to 25.69 us.
+`--out` folder (here CI's run folder of b84ee13). The crossings below were run before the monitor's
+resistance was retaken, with the first cut's 198 MOhm and the board's earlier compliance diode, and
+gave 17.69 to 25.69 us.
+
+The bench's bias source rests IBIAS at VSTORE in power-down, and IBIAS carries only the macro's own
+wire load (2 fF) and its input switch. A board's capacitance on the IBIAS pin is not simulated: its
+charge, held at VSTORE in power-down, reaches NB through the input switch when PD falls. With the
+earlier diode source, which held IBIAS 0.2 V above VSTORE, the same runs read 5.6 to 6.3 us shorter
+(CI of b98cbe0 and `signoff sim wake` on 6eef7b4, 2026-12-24).
 
 The monitor level and resistance come from `results/monitor_m6dbm.txt` (`python3 -m tools.monitor_record`,
 tt, 2026-12-24, extracted core). The level is an estimate: the 500 nA level plus two decades of
@@ -297,21 +304,29 @@ step over ln(10) times the six-stage bleed of 10 nA.
 
 The FSM ignores the comparator for the first two rising clock edges after PD falls (below), so the
 first sample that it uses is taken at least 1.5 clock periods (46 us) later. That covers the
-comparator's wake-up at every corner and crossing, but not a wake-up near the 50 us limit. Whether it also covers VMON's fall from its
-unbled level at 5 nA has not been recorded (`wake_blank`, unmet rows).
+comparator's wake-up at every corner and crossing, but not a wake-up near the 50 us limit. VMON's
+fall from its unbled level at 5 nA was recorded once, at slow_cold, 1 dB below the low crossover
+(`results/wake_blank.txt`, 2026-12-24): VMON rose to 1.856 V in power-down against LO at 1.725 V,
+CS rose at 37.7 us and fell at 50.6 us as the bleed pulled VMON down, and the FSM's first sample,
+near 56.8 us, found VMON 65.6 mV below LO, so the code held six stages. The margin there is about
+6 us of a 30.5 us clock period; tt and fast_hot were not run.
 
 ## Supply draw
 
 | Quantity | Limit | tt |
 |---|---|---|
-| Active draw, both rails, no RF | at most 100 nW | 85.13 nW |
-| Power-down draw, both rails | at most 10 nW | 8.44 nW |
+| Active draw, both rails, no RF | at most 100 nW | 89.50 nW |
+| Power-down draw, both rails | at most 10 nW | 9.61 nW |
 
 Both figures are from the power bench (S-power, tt, VSTORE 2.0 V), with the whole macro as
 transistors (extracted core, the FSM as sg13g2 cells). The active figure is averaged over eight clock
 periods while VMON is swept through both thresholds, so the code walks 6, 4, 3, 4, 6. It covers the
 comparator, bias, threshold mux, level shifters and logic, and includes the 5 nA reference, which the
 testbench draws from VSTORE. The power-down figure is averaged over four clock periods with PD high.
+With no RF the chain's nodes are held only by leakage, and the power-down figure depends on the
+operating point from which the run starts: the same deck read 8.44 nW with the earlier diode bias
+source and 9.61 nW with the present one (`doc/design_notes.md`). A settled power-down state, with
+the chain at its leakage equilibrium, has not been simulated, so the figure is not a bound.
 
 The specification sets both rows at the typical corner only. At the fast crossings the draw is far
 higher: 246.6 nW active and 158.8 nW in power-down at ff, 1.08 V, 70 C, and 380.6 and 241.6 nW at ff,
@@ -457,14 +472,13 @@ figure.
 
 | Row | Limit | Best figure | Record |
 |---|---|---|---|
-| function_corners, VSTORE 1.6 V | 4 windows at every corner | 2 windows at slow_cold (3, 6, 3, 6) and 3 at fast_hot (6, 6, 3, 6); met at tt and at every corner with VSTORE 2.4 V | `results/function_corners.md`, three attempts in `results/function_corners_attempts.md` |
+| function_corners, VSTORE 1.6 V | 4 windows at every corner | best 2 windows at slow_cold (3, 6, 3, 6) and 3 at fast_hot (6, 6, 3, 6), met at tt (S-system); in CI of b84ee13 3 at tt, 1 at slow_cold and 3 at fast_hot; met at every corner with VSTORE 2.4 V | `results/function_corners.md`, three attempts in `results/function_corners_attempts.md` |
 | stress_lv_vds, stress_lv_vgs | at most 1.5 V | 1.822 V at tt in the product (1.872 V at slow_cold); 1.572 V at tt with a limiter and monitor divider that the product does not keep | `results/stress_attempts.md` |
 | thresholds_jump_1v6_5n | low jump at least 0 | -5.4 mV at VSTORE 1.6 V, 5 nA; +1.1 mV in a single-point run with a seventh of a bias copy more bleed in six stages, not kept | `results/thresholds_attempts.md` |
 | monitor5n_1v6_unsettled | low jump at least 0, runs settled | -13.4 mV at 0 C and -5.4 mV at 27 C, VSTORE 1.6 V; the 0 and 70 C runs moved 3.4 to 8.9 mV/us at their end | `results/monitor_5n.md` |
 | crossings_core_pce | at least 15 % | 11.06 % at ss, 0 C, VSTORE 2.4 V; 12.85 % at ss with bcs passives | `results/crossings.md` |
 | crossings_sens_drift | settled to 1 % | moved 7.57 % (ss, 0 C, VSTORE 2.4 V) and 1.94 % (ss, bcs passives), while reading 1.758 and 1.876 uW | `results/crossings.md` |
 | crossings_power_op | a figure at every crossing | no figure at the three ss crossings | `results/crossings.md` |
-| wakeup at tt | a figure at every corner | no value in CI of b98cbe0: the run stopped on the bias source's diode at 43 us; 18.99 us with the diode at 20 fF | CI log |
-| wake_blank | blanking covers VMON's recovery at 5 nA | not recorded; two runs were stopped unfinished, the second at the bench's 120-minute limit | |
+| power_op_fallback | each bench's operating point converges (design review D7) | the power bench reaches it only by ngspice's transient fallback since the bounded bias source; both power rows met from that start | CI of b84ee13, `doc/design_notes.md` |
 | pce_m10dbm_typ30 (stretch) | at least 30 % at tt | 24.97 % at tt (31.13 % at fast_hot) | S-pce |
 | sensitivity_m17dbm (stretch) | at least 0.5 uW | -0.030 uW at slow_cold; 0.557 uW at tt, not settled | S-sens |

@@ -33,3 +33,25 @@ between LO and HI is narrowest (98 mV at 500 nA against 205 mV at 2.4 V), so the
 Earlier records of this row: the first cut's CI run of 382075c (2 windows at 1.6 V, 3 at 2.4 V, no
 value at slow_cold 1.6 V; README of that commit) and this run. The CI run of bdd7e46 stopped before
 the system bench (no extracted core), so it gave no figure.
+
+## CI of b84ee13 (2026-12-24), with the bounded bias source
+
+The same seven runs in `.ci/run` on a clean clone, after the board's bias source became a bounded
+law (`benches/board.inc`); the circuits and thresholds are those of the table above. Read from the
+runs' post-processing (`python3 -m tools.stages system`, each run folder's post.log):
+
+| Corner | VSTORE | Settings in windows 1 to 4 | Windows matched |
+|---|---|---|---|
+| tt | 2.0 V | 6, 4, 3, 6 | 4 |
+| tt | 1.6 V | 6, 3, 3, 6 | 3 |
+| tt | 2.4 V | 6, 4, 3, 6 | 4 |
+| slow_cold | 1.6 V | 3, 6, 3, 4 | 1 |
+| slow_cold | 2.4 V | 6, 4, 3, 6 | 4 |
+| fast_hot | 1.6 V | 6, 6, 3, 6 | 3 |
+| fast_hot | 2.4 V | 6, 4, 3, 6 | 4 |
+
+At 2.0 and 2.4 V nothing changed. At 1.6 V, where the crossovers lie 0.30 dB apart, tt now went
+to three stages in the four-stage window and slow_cold ended in four stages. The bias source gives
+the same 5 nA or 500 nA there as before; what moved is where each run's decisions fell relative to
+clock edges and thresholds that lie within a few millivolts of VMON at 1.6 V. The bench at 1.6 V
+sits on the margin that the cause above describes, not on a new fault.
