@@ -296,3 +296,22 @@ cut's files, to a reviewer who had no part in it, who worked cases through it by
      - Accepted: four stages are held up to where VMON in four reaches HI. The datasheet gives the
        decision levels.
      - pce bench (stages printed)
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The trip rows read the rising edge of CS; decisions against VTH_HI use the falling edge,
+       lower by the hysteresis.
+     - low
+     - The datasheet and README name the edge.
+     - No bench measures the falling edge.

@@ -84,8 +84,8 @@ both ends, were run there only, and no row was run at other VSTORE values.
 | tracking_gain_m6dbm | at least 3 points | 12.92 points | 11.62 points | 14.38 points | S |
 | active_power (tt) | at most 100 nW | 89.50 nW | | | W |
 | pd_power (tt) | at most 10 nW | 9.61 nW (follows the operating point, `doc/design_notes.md`) | | | W |
-| trip_error_lo, 3 sigma of 30 samples | within 50 mV | -15.15 mV (also in CI of c439d6e, with the trip bench's longer ramps) | 15.58 mV (M) | -15.84 mV (M) | S, M |
-| trip_error_hi, 3 sigma of 30 samples | within 50 mV | 15.45 mV (also in CI of c439d6e) | 16.12 mV (M) | -15.09 mV (M) | S, M |
+| trip_error_lo, 3 sigma of 30 samples, rising edge of CS | within 50 mV | -15.15 mV (also in CI of c439d6e, with the trip bench's longer ramps) | 15.58 mV (M) | -15.84 mV (M) | S, M |
+| trip_error_hi, 3 sigma of 30 samples, rising edge of CS | within 50 mV | 15.45 mV (also in CI of c439d6e) | 16.12 mV (M) | -15.09 mV (M) | S, M |
 | wakeup | at most 50 us | 24.62 us | 26.53 us | 20.04 us | W |
 | function_tt | 4 windows | 4 (6, 4, 3, 6) | | | S |
 | function_corners, VSTORE 1.6 V | 4 windows | 3 (6, 3, 3, 6), missed; 4 in S | 1 (3, 6, 3, 4), missed; 2 in S | 3 (6, 6, 3, 6), missed | CI of b84ee13, S |
@@ -106,7 +106,9 @@ both ends, were run there only, and no row was run at other VSTORE values.
 The stress figures are the worst of cases 6, 4, 3 and the sequence 6, 4, 3, 4, 6. The pce bench
 decides the setting at 500 nA from S6 and from S3 and reports the worse start; at -10 dBm, tt and
 fast_hot, the S6 start holds four stages (design review E6). The trip rows at slow_cold and
-fast_hot, which CI runs at tt only, come from M. Every row that misses,
+fast_hot, which CI runs at tt only, come from M. The comparator's hysteresis puts the falling edge
+of CS lower than the rising edge, and decisions against VTH_HI are taken on the falling edge (CS is
+already high when THSEL selects VTH_HI); no bench here measures that edge. Every row that misses,
 and every part not built, is in `signoff/pending`, which CI prints; only SIGNOFF PASS is signed off.
 
 Recorded runs outside CI: `results/thresholds.csv` (make thresholds), `results/monitor_5n.md`

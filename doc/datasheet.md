@@ -382,8 +382,10 @@ every VSTORE from 1.6 to 2.4 V (-12.53 to -10.20 dBm).
 
 ## Mismatch
 
-The trip error is the comparator's trip point less the selected threshold, referred to VMON, with the
-comparator, threshold mux and bias as schematics and 30 fixed-seed mismatch samples:
+The trip error is the comparator's trip point on the rising edge of CS less the selected threshold,
+referred to VMON, with the comparator, threshold mux and bias as schematics and 30 fixed-seed
+mismatch samples. The trip bench ramps VMON upwards, so every trip figure in this datasheet is of
+that edge.
 
 | Corner | Low threshold, 3 sigma | Low, range of samples | High threshold, 3 sigma | High, range of samples | Run |
 |---|---|---|---|---|---|
@@ -392,7 +394,9 @@ comparator, threshold mux and bias as schematics and 30 fixed-seed mismatch samp
 | fast_hot | -15.83 mV | -8.55 to 9.65 mV, sigma 4.91 mV | -15.09 mV | -7.80 to 10.26 mV, sigma 4.88 mV | M |
 
 The 3 sigma figure is signoff's, about the mean, with the sign of the worse side. The limit is
-50 mV either way.
+50 mV either way. The comparator's hysteresis puts the falling edge of CS lower, and decisions
+against VTH_HI are taken on that edge, since CS is already high when THSEL selects VTH_HI; those
+against VTH_LO are taken on the rising edge. No bench here measures the falling edge.
 
 VMON itself varies with mismatch in the monitor. Thirty samples of VMON in four stages at each
 typical crossover (tt, 500 nA, VSTORE 2.0 V, extracted core, run M) gave:
@@ -403,10 +407,10 @@ typical crossover (tt, 500 nA, VSTORE 2.0 V, extracted core, run M) gave:
 | high | 1.0240 to 1.0723 V | 10.70 mV | 87.8 mV/dB | 0.37 dB | 0.40 dB |
 
 The slope is from nominal runs 0.5 dB either side of each crossover, and the last column adds the
-trip sigma of the worse of slow_cold and fast_hot. The thresholds therefore place each decision
-within about 0.4 dB of input power (3 sigma). At VSTORE 1.6 V the two crossovers lie only 0.30 dB
-apart, which is why the four-stage window there is narrower than the mismatch and the corners allow
-(function_corners, unmet rows).
+trip sigma of the worse of slow_cold and fast_hot. The thresholds therefore place the rising-edge
+trip point within about 0.4 dB of input power of each crossover (3 sigma). At VSTORE 1.6 V the two
+crossovers lie only 0.30 dB apart, which is why the four-stage window there is narrower than the
+mismatch and the corners allow (function_corners, unmet rows).
 
 ## Crossings
 
