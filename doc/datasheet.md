@@ -384,8 +384,8 @@ every VSTORE from 1.6 to 2.4 V (-12.53 to -10.20 dBm).
 
 The trip error is the comparator's trip point on the rising edge of CS less the selected threshold,
 referred to VMON, with the comparator, threshold mux and bias as schematics and 30 fixed-seed
-mismatch samples. The trip bench ramps VMON upwards, so every trip figure in this datasheet is of
-that edge.
+mismatch samples. The trip bench ramps VMON upwards and reads only that edge, so every trip figure
+in this datasheet is of it.
 
 | Corner | Low threshold, 3 sigma | Low, range of samples | High threshold, 3 sigma | High, range of samples | Run |
 |---|---|---|---|---|---|
@@ -396,7 +396,7 @@ that edge.
 The 3 sigma figure is signoff's, about the mean, with the sign of the worse side. The limit is
 50 mV either way. The comparator's hysteresis puts the falling edge of CS lower, and decisions
 against VTH_HI are taken on that edge, since CS is already high when THSEL selects VTH_HI; those
-against VTH_LO are taken on the rising edge. No bench here measures the falling edge.
+against VTH_LO are taken on the rising edge.
 
 VMON itself varies with mismatch in the monitor. Thirty samples of VMON in four stages at each
 typical crossover (tt, 500 nA, VSTORE 2.0 V, extracted core, run M) gave:
