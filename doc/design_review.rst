@@ -160,8 +160,8 @@ schematic runs. The fixes below were then reviewed once more by reading (next ta
        at 5 nA except the low jump at VSTORE 1.6 V, 5 nA: -5.4 mV, about 0.06 dB of negative
        hysteresis (open, signoff/pending). function_corners is met at 2.4 V at every corner but
        misses at 1.6 V at slow_cold and fast_hot, where VMON follows the corner by more than the
-       0.30 dB between the crossovers allows; three recorded attempts, the last a monitor diode
-       screen (results/function_corners_attempts.md), leave it pending.
+       0.30 dB between the crossovers allows. Its attempts (results/function_corners_attempts.md)
+       ran with the bias input starved at 1.6 V and do not count; it stays pending.
      - make thresholds (results/thresholds.csv); function_corners; hold
    * - D2
      - Monitor diode leakage (6.9 nA for one 0.13 um diode at ff and 70 C) against a 0.71 nA

@@ -7,7 +7,7 @@ xmaster NB NB VSS VSS sg13_hv_nmos w=2u l=4u    $ the NB unit, long enough for c
 
 * POWER-DOWN
 * The input switch is an nMOS, so IBIAS can rise to VSTORE + 0.3 V in power-down with no junction forward-biased.
-xinput IBIAS PDHB NB VSS sg13_hv_nmos w=1u l=1u  $ at least 0.9 V of overdrive when on, a few mV drop at 500 nA
+xinput IBIAS PDHB NB VSS sg13_hv_nmos w=1u l=1u  $ W/L 1: too narrow at VSTORE 1.6 V at ss or with VMAX below VSTORE (signoff/pending: g1_bias_input_headroom)
 xclear NB PDH VSS VSS sg13_hv_nmos w=1u l=1u     $ empties the NB line within nanoseconds
 
 * WIRE LOADS

@@ -114,7 +114,8 @@ and every part not built, is in `signoff/pending`, which CI prints; only SIGNOFF
 Recorded runs outside CI: `results/thresholds.csv` (make thresholds), `results/monitor_5n.md`
 (make monitor5n), `results/crossings.md` (make crossings), `results/mismatch.md` (make mismatch),
 `results/stress_attempts.md`, `results/thresholds_attempts.md` and
-`results/function_corners_attempts.md` (three attempts each at a missed figure),
+`results/function_corners_attempts.md` (the attempts at each missed figure; those at
+function_corners ran with the bias input starved at VSTORE 1.6 V and do not count),
 `results/function_corners.md`, `results/model.md` (the model's sweeps and charge record, below),
 `results/wake_blank.txt` (PD falling 1 dB below the low crossover at 5 nA, slow_cold: the code held
 six stages, and the first sample that the FSM used came 6 us after CS had fallen; 2026-12-24),

@@ -476,7 +476,7 @@ figure.
 
 | Row | Limit | Best figure | Record |
 |---|---|---|---|
-| function_corners, VSTORE 1.6 V | 4 windows at every corner | best 2 windows at slow_cold (3, 6, 3, 6) and 3 at fast_hot (6, 6, 3, 6), met at tt (S-system); in CI of b84ee13 3 at tt, 1 at slow_cold and 3 at fast_hot; met at every corner with VSTORE 2.4 V | `results/function_corners.md`, three attempts in `results/function_corners_attempts.md` |
+| function_corners, VSTORE 1.6 V | 4 windows at every corner | best 2 windows at slow_cold (3, 6, 3, 6) and 3 at fast_hot (6, 6, 3, 6), met at tt (S-system); in CI of b84ee13 3 at tt, 1 at slow_cold and 3 at fast_hot; met at every corner with VSTORE 2.4 V | `results/function_corners.md`; the attempts in `results/function_corners_attempts.md` ran with the bias input starved at 1.6 V and do not count |
 | stress_lv_vds, stress_lv_vgs | at most 1.5 V | 1.822 V at tt in the product (1.872 V at slow_cold); 1.572 V at tt with a limiter and monitor divider that the product does not keep | `results/stress_attempts.md` |
 | thresholds_jump_1v6_5n | low jump at least 0 | -5.4 mV at VSTORE 1.6 V, 5 nA; +1.1 mV in a single-point run with a seventh of a bias copy more bleed in six stages, not kept | `results/thresholds_attempts.md` |
 | monitor5n_1v6_unsettled | low jump at least 0, runs settled | -13.4 mV at 0 C and -5.4 mV at 27 C, VSTORE 1.6 V; the 0 and 70 C runs moved 3.4 to 8.9 mV/us at their end | `results/monitor_5n.md` |

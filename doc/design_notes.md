@@ -67,7 +67,7 @@ Failures met while building the macro, each with its cause and the fix. Figures 
 - **lv diodes on the RF line see twice its amplitude (open).** The stress bench at tt, 0 dBm, VSTORE 2.4 V read 1.82 V across the monitor's first diode in four stages and 1.80 V in three, against 1.5 V, and 1.77 V across the idle pair's stage 6 during the sequence 6, 4, 3, 4, 6. The main chain pins the RF amplitude near VSTORE/2N plus a diode drop, and each diode coupled to the line through its pump sees the peak-to-peak swing. An hv nMOS limiter at RF (attempt 2, 1dd57cd) took 0.1 V off, and a capacitive divider on the monitor's pumped nodes with it (attempt 3, ee2a9bf) brought the worst figure to 1.57 V, now on the idle pair (results/stress_attempts.md). Neither meets 1.5 V, and both change VMON and the input that make thresholds and the decision rows were run on, so the product keeps attempt 1's circuit and stress_lv_vds and stress_lv_vgs stay pending. Next: hv diodes in the monitor and the idle pair, or a limiter that clamps below 0.75 V, with make thresholds run again.
 - **The pce command outran its 20 minutes.** Where the two starts end in different settings (four stages from S6 and three from S3 at -10 dBm, tt and fast_hot, VSTORE 2.0 V), the command runs four decisions and then the three settings one after another, and on the extracted core it had not finished after 20 minutes (signoff sim pce, 2026-12-24, on a loaded machine). The bench's limit is now 45 minutes, as are the system and hold benches'.
 - **The core row misses at two crossings (open).** The core alone at -10 dBm in three stages gave 11.06 % at ss, 0 C with VSTORE 2.4 V and 12.85 % at ss with bcs passives and VSTORE 2.0 V, against 15 % (make crossings, 2026-12-24; results/crossings.md); it gives 15.45 % at slow_cold, VSTORE 2.0 V. Not analysed yet: the three-stage step at 2.4 V is 0.8 V per stage, and bcs passives move the core's capacitance against the fixed board match. Listed in signoff/pending.
-- **function_corners misses at VSTORE 1.6 V at slow_cold and fast_hot (open).** On the extracted core with the thresholds of 2026-12-24, the whole-circuit run read 6, 4, 3, 6 at tt at both ends of the range and at slow_cold and fast_hot at 2.4 V, but 3, 6, 3, 6 at slow_cold and 6, 6, 3, 6 at fast_hot with VSTORE 1.6 V (results/function_corners.md). The thresholds are typical VMON levels, and VMON at equal power follows the corner (1.177, 1.105 and 1.060 V at slow_cold, tt and fast_hot in six stages at -10 dBm, VSTORE 2.0 V, 500 nA), because the 0.35 um monitor diodes move less than the chain's 0.13 um diodes; the 98 mV four-stage band at 1.6 V is too narrow to absorb it. Attempt 3 redrew the monitor's diodes and screened VMON at the 1.6 V crossovers at each corner (results/function_corners_attempts.md). No geometry tracks at both corners: 0.13 um diodes bring slow_cold to +14 mV of tt but put fast_hot at +80 mV, 0.35 um diodes do the reverse (+152 and -14 mV), and the row tolerates about 14 mV, because the two typical crossovers lie only 0.30 dB apart at 1.6 V and VMON moves 92 mV/dB there. The product keeps the 0.35 um diodes and the row stays pending after three recorded attempts. A threshold pair that follows the corner (a replica stage setting LO and HI) would change the pins, since the bench supplies the thresholds.
+- **function_corners misses at VSTORE 1.6 V at slow_cold and fast_hot (open).** On the extracted core with the thresholds of 2026-12-24, the whole-circuit run read 6, 4, 3, 6 at tt at both ends of the range and at slow_cold and fast_hot at 2.4 V, but 3, 6, 3, 6 at slow_cold and 6, 6, 3, 6 at fast_hot with VSTORE 1.6 V (results/function_corners.md). The thresholds are typical VMON levels, and VMON at equal power follows the corner (1.177, 1.105 and 1.060 V at slow_cold, tt and fast_hot in six stages at -10 dBm, VSTORE 2.0 V, 500 nA), because the 0.35 um monitor diodes move less than the chain's 0.13 um diodes; the 98 mV four-stage band at 1.6 V is too narrow to absorb it. Attempt 3 redrew the monitor's diodes and screened VMON at the 1.6 V crossovers at each corner (results/function_corners_attempts.md). No geometry tracks at both corners: 0.13 um diodes bring slow_cold to +14 mV of tt but put fast_hot at +80 mV, 0.35 um diodes do the reverse (+152 and -14 mV), and the row tolerates about 14 mV, because the two typical crossovers lie only 0.30 dB apart at 1.6 V and VMON moves 92 mV/dB there. The product keeps the 0.35 um diodes. These attempts ran with the bias input starved at VSTORE 1.6 V and VMAX unheld in four stages (signoff/pending: g1_bias_input_headroom, g2_vmax_four_stages), so they do not show the row out of reach, and the corner shifts above include the starved bleed; the row stays pending until it is run again on a repaired bias input. A threshold pair that follows the corner (a replica stage setting LO and HI) would change the pins, since the bench supplies the thresholds.
 - **The planted mux fault gave no figure instead of a failing one.** With the thresholds of 2026-12-24 the spacing at VSTORE 2.0 V, 5 nA is 183 mV, while the trip bench's low ramp ended 60 mV above LO, so a comparator that compared with HI never tripped and every sample ended in an error, which signoff does not count as the row failing (CI run of e7d9704, 2026-12-24). The low ramp now runs on to 250 mV above LO and the high ramp starts below LO: with 2 samples at tt the nominal rows read -15.8 and -15.1 mV and the planted fault 202 and -206 mV (signoff sim trip on the tree and on a patched copy, 2026-12-24). In the same run the CPU table failed on the flow bench, which runs no ngspice; a bench with no deck is now listed as such.
 - **Runs stopped on the bias source's diode.** The IBIAS node carries 5 nA into little capacitance, and ngspice stopped on the board's compliance diode there in three ways: one trip sample of 30 at fast_hot as the comparator flipped on the high threshold (make mismatch, 2026-12-24, with the monitor's old 25 MOhm), one sample of the planted mux fault at tt and the power bench's operating point at tt (CI run of 6eef7b4, with 20 fF on the diode and the new 18 MOhm). Each depended on small changes elsewhere: the fast_hot sample ran with 20 fF on the diode or with 18 MOhm, and the fault's sample ran with 5 fF or with 25 MOhm, so the board model keeps its 5 fF and the benches take the monitor's present 18 MOhm, with which every one of those runs went through (single runs of the failing decks, 2026-12-24). A 100 GOhm shunt on every node also ran the trip sample but moved its errors by 1.7 mV, and is not used. The power bench's operating point now converges by gmin stepping with node sets on the chain at equal steps, and its steps are held to 20 ns: with 100 ns it stopped on the same diode at the six-to-four switching edge at 137 us, with the old VMON ramp and with a shorter one alike (single runs, 2026-12-24). The run costs about 520 s instead of 330 s. In CI of b98cbe0, with the diode back at 5 fF, the wake run at tt stopped on the same diode at 43 us (open, signoff/pending): the board's bias source needs a model that converges in every bench, not a value tuned per failure.
 - **The board's bias source is now a bounded law.** The compliance diode's exponential was the trouble in every stop above, whatever its capacitance, so `benches/board.inc` now models the MCU's source as a pMOS mirror output in weak inversion: 5 nA times tanh of the headroom to VSTORE over two thermal voltages, which gives all of the current with 0.6 V of headroom (IBIAS sat at 0.36 to 0.47 V against a 2.0 V VSTORE in the trip and power runs at 5 nA) and rests IBIAS at VSTORE in power-down instead of 0.2 V above it. The trip errors did not move (tt 3 sigma -15.15 and 15.45 mV, slow_cold 15.58 and 16.12 mV, as recorded), and the wake runs went through at every corner (signoff sim wake, 2026-12-24: 24.62, 26.53 and 20.04 us at tt, slow_cold and fast_hot); they read 5.6 to 6.3 us longer than with the diode (18.99, 20.57 and 13.73 us), since IBIAS no longer starts 0.2 V above VSTORE with charge to hand to NB. The planted bias fault reads 130.3, 141.4 and 84.5 us there. With 5 fF of pin capacitance kept on the source one trip sample of 90 (fast_hot, sample 29) still stopped at the comparator's flip, and without it all 90 ran (single runs of the signoff decks, 2026-12-24), so the source carries no capacitance of its own: that choice was found by trying, not derived. The power bench then stopped at the reset edge at 5 us with ngspice's default tolerances; abstol 1e-14 and vntol 1e-7 let it through (below).

@@ -4,6 +4,12 @@ The row asks for the expected stage count in all four windows of the whole-circu
 at every corner and at VSTORE 1.6 and 2.4 V. It is met everywhere except VSTORE 1.6 V at slow_cold
 and fast_hot. Each attempt below has its run and its cause in doc/design_notes.md.
 
+None of these attempts counts towards showing the row out of reach. Each ran with the bias cell's
+input starved at VSTORE 1.6 V and VMAX unheld in four stages (signoff/pending:
+g1_bias_input_headroom, g2_vmax_four_stages), and none recorded the bias or VMAX that the blocks
+received. Attempt 1 was the first cut, and attempt 3 a 500 nA screen rather than a whole-circuit
+run at every corner. The row is run again once the bias input and VMAX are repaired.
+
 | Attempt | Commit | Circuit | Run | Windows at 1.6 V, slow_cold and fast_hot |
 |---|---|---|---|---|
 | 1 | 382075c | first cut: monitor ground on VSS in every setting, 0.13 um monitor diodes, one threshold pair | CI run of 382075c (README of that commit) | no figure at slow_cold (operating point), 2 elsewhere at 1.6 V |
@@ -45,8 +51,8 @@ so a shift of about 14 mV (0.15 dB) either way is the most the row tolerates at 
 geometry (2 um at 0.13 um) still leaves 68 mV (0.74 dB) at fast_hot and leaks four times the
 limit of D2. Shorter diodes bring slow_cold in and push fast_hot out, longer ones the reverse. Of
 the geometries that leak under a tenth of the 10 nA bleed, the narrow 0.13 um diode leaves 104 mV
-at fast_hot and drops VMON to 0.31 V. Diode sizing alone cannot meet the row at 1.6 V, so the
-product keeps its 0.35 um diodes.
+at fast_hot and drops VMON to 0.31 V. With the bias starved as it was, no geometry screened here
+came within that 14 mV at both corners, so the product keeps its 0.35 um diodes.
 
 Not tried: thresholds that track the corner (a replica of a chain stage setting LO and HI), which
 changes the pins, since the specification has the thresholds supplied by the bench.
